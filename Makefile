@@ -7,6 +7,7 @@ all: build
 
 include mk/sequencer.mk
 include mk/sizing.mk
+include mk/layout.mk
 
 build: seq
 
@@ -14,7 +15,7 @@ build: seq
 readout: build
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
-test-units: build test-seq test-sizing
+test-units: build test-seq test-sizing test-layout
 	tclsh tests/bench/test_loopgain.tcl
 
 test: test-units check

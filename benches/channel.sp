@@ -5,13 +5,30 @@ channel: whole channel with the sequencer, dark, half and full-scale rows
 .include $ROOT/cells/ota.sp
 .include $ROOT/cells/cds.sp
 .include $ROOT/cells/channel.sp
-.param qhalf=1.64 qfull=1.70
-.param tpulse=100n
+
+* pinned photodiode
+* The well's charge follows q = cwell min(v - vpin, 0), smoothed over vsoft. A linear capacitor
+* integrates it on the node store and the F source returns its current to pd, so the charge is
+* conserved. Above vpin only clin is left, so an empty diode floats up to the transfer gate's
+* pinch-off and never pulls on the floating diffusion.
+.subckt pinned_diode pd vss cwell=10f vpin=1.2 vsoft=10m clin=5a
+bwell level vss v = min(v(pd,vss)-vpin, 0) - vsoft*ln(1 + exp(-abs(v(pd,vss)-vpin)/vsoft))
+vwell level store 0
+cstore store vss {cwell}
+fwell pd vss vwell 1
+clin pd vss {clin}
+.ends
+
+* row charges
+* Each charge is a 4 nA pulse whose width sets it, from 520 ns into the row, after the release.
+.param iphoto=4n qhalf=0.23f qfull=0.45f
+.param row=1300n start=240n chargeat=520n
 
 * supplies, reference current and output reference
 * supplies ramp from zero, so no operating point is needed
-vdd vdd 0 pwl(0 0 100n {vdd})
-vpix vpix 0 pwl(0 0 100n {vpix})
+* vpix ramps after vdd, because the shifters pass a glitch onto tx while their inputs have no supply
+vdd vdd 0 pwl(0 0 50n {vdd})
+vpix vpix 0 pwl(0 0 50n 0 150n {vpix})
 iref vdd iref dc 5u
 vrefsrc vrefs 0 pwl(0 0 100n 0.4)
 rref vrefs vref 200
@@ -25,14 +42,13 @@ xseq clk rst_n rst tx sel az fb hold vdd sequencer_drive
 cclk clk 0 5f
 crstn rst_n 0 5f
 
-* photodiode: 10 fF, set to the floating diffusion's level with it while rst is high (the bench
-* stands for a pinned diode's reset), then a pulse takes the row's charge before transfer
-cpd pd 0 10f
-spd pd xch.xpixel.fd rst 0 pdreset
-.model pdreset sw(vt=0.6 vh=0.05 ron=1k roff=1e15)
-ipd pd 0 pwl(0 0
-+ {240n+2600n+600n} 0 {240n+2600n+601n} {qhalf*1f/tpulse} {240n+2600n+600n+tpulse} {qhalf*1f/tpulse} {240n+2600n+601n+tpulse} 0
-+ {240n+3900n+600n} 0 {240n+3900n+601n} {qfull*1f/tpulse} {240n+3900n+600n+tpulse} {qfull*1f/tpulse} {240n+3900n+601n+tpulse} 0)
+* photodiode and the half and full rows' charges
+* Every tx edge pumps charge between the diode and the gate, so a diode that has just been read holds
+* 0.5 to 0.8 fC below its pinning voltage. It starts with 1.2 fC, and row 1 takes the rest.
+xdiode pd 0 pinned_diode
+.ic v(pd)=1.08 v(xdiode.store)=-0.12
+ihalf pd 0 pulse(0 {iphoto} {start+2*row+chargeat} 1n 1n {qhalf/iphoto-1n} 1)
+ifull pd 0 pulse(0 {iphoto} {start+3*row+chargeat} 1n 1n {qfull/iphoto-1n} 1)
 
 * the channel with its 0.5 pF column and the ADC's 200 fF
 xch vpix vdd 0 pd col held vref iref rst tx sel az fb hold channel
@@ -42,22 +58,28 @@ chold held 0 200f
 .options method=gear reltol=1e-4 abstol=1e-12
 .control
 set num_threads=1
-save col held vref az hold vdd vpix i(vdd) i(vpix)
+save col held vref az hold tx vdd vpix i(vdd) i(vpix)
 tran 0.1n 5.45u 0 0.5n uic
 let supply = v(vdd)[length(v(vdd)) - 1]
 let pixsupply = v(vpix)[length(v(vpix)) - 1]
 let half = supply / 2
 let worst = -1
+let slowest = -1
+let unrecovered = 0
 let rows = 0
 let swings = vector(3)
-* the first row only settles the photodiode port
+
+* rows 2 to 4 read dark, half and full scale, row 1 only brings the diode to the state a read leaves
 foreach row 2 3 4
   let trel = -1
   let thold = -1
+  let ttx = -1
   meas tran trel when v(az)=half fall=$row
   meas tran thold when v(hold)=half fall=$row
-  if (trel < 0) or (thold < 0)
-    echo "channel: FAILED, no release or hold edge in row $row"
+  meas tran ttx when v(tx)=half fall=$row
+  if (trel < 0) or (thold < 0) or (ttx < 0)
+    echo "channel: FAILED, no release, transfer or hold edge in row $row"
+    let unrecovered = unrecovered + 1
   else
     let tr = trel + 1n
     let th = thold - 1n
@@ -66,11 +88,22 @@ foreach row 2 3 4
     let colhold = -1
     let heldv = -1
     let vrefv = -1
+    let heldedge = -1
     meas tran colrel find v(col) at=tr
     meas tran colhold find v(col) at=th
     meas tran heldv find v(held) at=ts
     meas tran vrefv find v(vref) at=ts
-    if (colrel < 0) or (colhold < 0) or (heldv < 0) or (vrefv < 0)
+    meas tran heldedge find v(held) at=thold
+
+    * recovery after the transfer overload, last sample outside a 200 uV band around the hold edge's value
+    * a sample test rather than meas, because a crossing that is never made would fail the whole run
+    let lastout = -1
+    if heldedge > 0
+      let outside = (abs(v(held) - heldedge) gt 200e-6) * (time gt ttx) * (time lt thold)
+      let lastout = vecmax(outside * time)
+    end
+
+    if (colrel < 0) or (colhold < 0) or (heldv < 0) or (vrefv < 0) or (heldedge < 0)
       echo "channel: FAILED, a measure found nothing in row $row"
     else
       let swing = colrel - colhold
@@ -84,8 +117,22 @@ foreach row 2 3 4
         let worst = error
       end
     end
+
+    if lastout <= ttx
+      echo "channel: FAILED, the held output never leaves its 200 uV band after the transfer in row $row"
+      let unrecovered = unrecovered + 1
+    else
+      let recovery = lastout - ttx
+      let recovery_ns = recovery * 1e9
+      echo "row $row: held output within 200 uV of its hold value $&recovery_ns ns after tx falls"
+      if recovery > slowest
+        let slowest = recovery
+      end
+    end
   end
 end
+
+* figures
 let e_vdd = 1
 let e_vpix = 1
 meas tran e_vdd integ i(vdd) from=1540n to=5440n
@@ -99,14 +146,18 @@ else
   echo "dark_mv = $&dark"
   echo "half_mv = $&halfscale"
   echo "full_mv = $&full"
-  if (abs(dark) > 10) or (full < 20) or (full > 100) or (halfscale < dark + 2) or (halfscale > full - 2)
-    echo "channel: FAILED, the column did not swing as the charges ask (dead pixel, shifter or sink)"
+  if (abs(dark) > 3) or (halfscale < 40) or (halfscale > 60) or (full < 80) or (full > 110)
+    echo "channel: FAILED, the column swing is outside the dark, half or full-scale band (dead pixel, shifter or sink)"
   else
     let err_mv = worst * 1e3
     echo "err_mv = $&err_mv"
   end
   let power_uw = -(supply * e_vdd + pixsupply * e_vpix) / 3900e-9 * 1e6
   echo "power_uw = $&power_uw"
+end
+if (unrecovered = 0) and (slowest > 0)
+  let recover_ns = slowest * 1e9
+  echo "recover_ns = $&recover_ns"
 end
 .endc
 .end

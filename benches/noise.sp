@@ -26,10 +26,10 @@ rservo servo hold_servo 1g
 cservo hold_servo 0 1
 rsum hold_servo sum 1t
 
-xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc bias
-xota sum out vdd 0 vbp vbn vbnc vbpc vrefx vrefy ota
+xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns bias
+xota sum out vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota
 * the boosted cascode has false operating points with a booster at a rail
-.nodeset v(xota.x)=0.15 v(xota.gn)=0.6 v(xota.gp)=0.5 v(sum)=0.5
+.nodeset v(xota.x)=0.15 v(xota.gn)=0.6 v(xota.gp)=0.5 v(sum)=0.36
 xcds col sum out held vref az fb hold vdd 0 vpix cds
 chold held 0 200f
 

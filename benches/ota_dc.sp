@@ -6,7 +6,7 @@ ota_dc: open-loop gain over the output range, operating point held by a bench se
 vdd vdd 0 {vdd}
 vpix vpix 0 {vpix}
 iref vdd vbn dc 5u
-xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc bias
+xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns bias
 
 * servo: sets the input so that out sits at vtarget, far below 1 Hz
 vtgt tgt 0 {vtarget}
@@ -15,14 +15,14 @@ eservo drive mid out tgt 1000
 rservo drive hold 1g
 cservo hold 0 1
 vac in hold dc 0 ac 1
-xota in out vdd 0 vbp vbn vbnc vbpc vrefx vrefy ota
+xota in out vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota
 * cds load in the amplify phase
 cload out 0 320f
 
 * booster replicas driven to their output limits
 eoffn xlow 0 vrefx 0 1
 voffn xlow xlow2 0.05
-xbnmax vrefx xlow2 bnmax vdd 0 vbp vbn vbnc boost_ncascode
+xbnmax vrefx xlow2 bnmax vdd 0 vbp vbpl vbns vbnc boost_ncascode
 eoffp ylow 0 vrefy 0 1
 voffp ylow2 ylow 0.05
 xbpmin vrefy ylow2 bpmin vdd 0 vbp vbn vbpc boost_pcascode

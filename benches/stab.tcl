@@ -70,7 +70,7 @@ raz azs az 2k
 rfb fbs fb 2k
 rho hos hold 2k
 chold held 0 200f
-xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc bias
+xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns bias
 * the boosted cascode has false operating points with a booster at a rail
 .nodeset v(xota.x)=0.15 v(xota.gn)=0.6 v(xota.gp)=0.5 v(sum)=0.5
 }
@@ -98,10 +98,10 @@ iinj 0 load dc 0 ac 0
 
 lassign [ota_text] ota listed
 set loops [dict create \
-    main [list $amplify "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy ota\nxcds col sum load held vref az fb hold vdd 0 vpix cds"] \
-    az [list $autozero "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy ota\nxcds col sum load held vref az fb hold vdd 0 vpix cds"] \
-    boostn [list $amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy drive load ota_stab\nxcds col sum outs held vref az fb hold vdd 0 vpix cds" gn] \
-    boostp [list $amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy drive load ota_stab\nxcds col sum outs held vref az fb hold vdd 0 vpix cds" gp]]
+    main [list $amplify "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold vdd 0 vpix cds"] \
+    az [list $autozero "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold vdd 0 vpix cds"] \
+    boostn [list $amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns drive load ota_stab\nxcds col sum outs held vref az fb hold vdd 0 vpix cds" gn] \
+    boostp [list $amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns drive load ota_stab\nxcds col sum outs held vref az fb hold vdd 0 vpix cds" gp]]
 
 set failed 0
 foreach loop [dict keys $loops] {

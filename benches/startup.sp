@@ -18,8 +18,8 @@ raz vdd az 2k
 rfb fb 0 2k
 rho hold 0 2k
 
-xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc bias
-xota sum out vdd 0 vbp vbn vbnc vbpc vrefx vrefy ota
+xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns bias
+xota sum out vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota
 xcds col sum out held vref az fb hold vdd 0 vpix cds
 chold held 0 200f
 
@@ -27,14 +27,14 @@ chold held 0 200f
 .ic v(vdd)=0
 .control
 set num_threads=1
-save vdd vbp vbn vbnc vbpc vrefx vrefy vbsn vbsc out
+save vdd vbp vbn vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns out
 tran 1n 20u uic
 let supply = v(vdd)[length(v(vdd)) - 1]
 let t90 = -1
 meas tran t90 when v(vdd)=0.9*supply rise=1
 let names = 0
 let total = 0 * v(out)
-foreach net vbp vbn vbnc vbpc vrefx vrefy vbsn vbsc out
+foreach net vbp vbn vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns out
   let final = v($net)[length(v($net)) - 1]
   let total = total + abs(v($net) - final) / 0.005
 end

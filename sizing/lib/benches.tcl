@@ -8,12 +8,14 @@ namespace eval bench {
     # and the net is the node between them, a drop that rises with temperature
     # like the saturation voltage of a device in weak inversion.
     variable bias {
-        vbp   {kind diode type p w 8u l 0.5u ng 4 current 5u}
+        vbp   {kind diode type p w 4u l 0.5u ng 2 current 2.5u}
         vbn   {kind diode type n w 2u l 2u ng 2 current 5u}
-        vbnc  {kind diode type n w 0.3u l 4u ng 1 current 2.5u}
-        vbpc  {kind diode type p w 0.3u l 1u ng 1 current 2.5u}
-        vrefx {kind selfcascode type n w 6u l 0.13u ng 1 wlow 0.3u llow 1u current 2.5u}
-        vrefy {kind selfcascode type p w 8u l 0.13u ng 1 wlow 1.2u llow 1u current 2.5u}
+        vbnc  {kind diode type n w 0.3u l 5u ng 1 current 1.25u}
+        vbpc  {kind diode type p w 0.3u l 2u ng 1 current 1.25u}
+        vrefx {kind selfcascode type n w 3u l 0.13u ng 1 wlow 0.3u llow 3.75u current 1.25u}
+        vrefy {kind selfcascode type p w 4u l 0.13u ng 2 wlow 0.6u llow 1u current 1.25u}
+        vbpl  {kind diode type p w 8u l 1u ng 2 current 2.5u}
+        vbns  {kind diode type n w 2u l 1u ng 1 current 2.5u}
     }
 
     variable devices {
@@ -108,7 +110,7 @@ proc bench::nodesets {{servo 1}} {
 }
 
 proc bench::ota_instance {name params} {
-    return "xota in out vdd 0 vbp vbn vbnc vbpc vrefx vrefy $name [netlist::param_list $params]"
+    return "xota in out vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns $name [netlist::param_list $params]"
 }
 
 proc bench::booster_edits {boosters} {
@@ -174,7 +176,7 @@ proc bench::node_poles {folder corner ota {boosters none} {level 0.6}} {
     if {$boosters ne "none"} {
         set bn [expr {[dict exists $boosters xbn] ? [dict get $boosters xbn] : {}}]
         set bp [expr {[dict exists $boosters xbp] ? [dict get $boosters xbp] : {}}]
-        append text "xbn vrefx x gn_copy vdd 0 vbp vbn vbnc boost_ncascode [netlist::param_list $bn]\n"
+        append text "xbn vrefx x gn_copy vdd 0 vbp vbpl vbns vbnc boost_ncascode [netlist::param_list $bn]\n"
         append text "egn_copy gn_copy 0 gn 0 1\n"
         append text "xbp vrefy y gp_copy vdd 0 vbp vbn vbpc boost_pcascode [netlist::param_list $bp]\n"
         append text "egp_copy gp_copy 0 gp 0 1\n"
@@ -194,7 +196,7 @@ proc bench::node_poles {folder corner ota {boosters none} {level 0.6}} {
         "ix 0 x dc 0 ac 0"
         "iy 0 y dc 0 ac 0"
     } \n]\n
-    append text "xota in out vdd 0 vbp vbn vbnc vbpc vrefx vrefy x y gn gp ota_core [netlist::param_list $ota]\n"
+    append text "xota in out vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns x y gn gp ota_core [netlist::param_list $ota]\n"
     append text ".control\nset num_threads=1\nop\n"
     append text "[node_probes {in x y gn gp vrefx vrefy}]\n[device_probes {m1 m2 m3 m4}]\n"
     append text "alter ix acmag=1\nac dec 20 1k 100g\nwrdata px.txt v(x)\n"
@@ -231,7 +233,7 @@ proc bench::booster_loops {folder corner ota boosters} {
         "ipy 0 yi dc 0 ac 0"
         "cload out 0 320f"
     } \n]\n
-    append text "xota in out vdd 0 vbp vbn vbnc vbpc vrefx vrefy xi yi x y gn gp ota_break [netlist::param_list $ota]\n"
+    append text "xota in out vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns xi yi x y gn gp ota_break [netlist::param_list $ota]\n"
     append text ".nodeset v(servo)=0.48 v(in)=0.48 v(x)=0.15 v(y)={vdd-0.17} v(gn)=0.75 v(gp)=0.5\n"
     set probes "v(x) v(xi) i(vpx) v(gn) v(vrefx) v(y) v(yi) i(vpy) v(gp) v(vrefy)"
     append text ".control\nset num_threads=1\nop\n"
@@ -304,3 +306,41 @@ proc bench::autozero {folder corner ota boosters} {
     return $figs
 }
 
+
+# Fold-node poles of both boosters. The booster outputs are tied to AC ground
+# by large capacitors, which leave the operating point alone, so a current into
+# each fold node sees only the cascode's source and the node's capacitance.
+proc bench::fold_poles {folder corner ota boosters} {
+    variable ota_cells
+    set text [spice::header "fold-node poles" $corner $ota_cells]
+    foreach cell {boost_ncascode boost_pcascode} {
+        append text \n[netlist::derive $cell ${cell}_probe fold {}]\n
+    }
+    set edits [booster_edits $boosters]
+    lappend edits {terminal xbn foldn boost_ncascode_probe} {terminal xbp foldp boost_pcascode_probe}
+    append text \n[netlist::derive ota ota_probe {foldn foldp gn gp} $edits]\n
+    append text ".param vout=0.6\nvdd vdd 0 {vdd}\n[bias_lines]\n[servo_lines]\n"
+    append text [join {
+        "cload out 0 320f"
+        "cgn gn 0 1u"
+        "cgp gp 0 1u"
+        "ifn 0 foldn dc 0 ac 0"
+        "ifp 0 foldp dc 0 ac 0"
+    } \n]\n
+    append text "xota in out vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns foldn foldp gn gp ota_probe [netlist::param_list $ota]\n"
+    append text ".nodeset v(servo)=0.48 v(in)=0.48 v(xota.x)=0.15 v(xota.y)={vdd-0.17} v(gn)=0.75 v(gp)=0.5\n"
+    append text ".control\nset num_threads=1\nop\n[node_probes {in out gn gp foldn foldp}]\n"
+    append text "alter ifn acmag=1\nac dec 20 1meg 100g\nwrdata foldn.txt v(foldn)\nalter ifn acmag=0\n"
+    append text "alter ifp acmag=1\nac dec 20 1meg 100g\nwrdata foldp.txt v(foldp)\n"
+    append text ".endc\n.end\n"
+    set output [spice::run $folder fold_poles $text]
+    set figs [spice::figures $output {v_out v_foldn v_foldp}]
+    if {abs([dict get $figs v_out] - 0.6) > 0.005} {
+        error "fold poles at $corner: servo left out at [dict get $figs v_out] V"
+    }
+    foreach side {n p} {
+        lassign [spice::read_wrdata [file join $folder fold$side.txt] 1] f v
+        dict set figs fold${side} [measure::pole $f $v]
+    }
+    return $figs
+}

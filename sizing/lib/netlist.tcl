@@ -18,6 +18,7 @@ proc netlist::read_cell {cell} {
 #   drop INSTANCE              remove the instance line
 #   node INSTANCE INDEX NET    reconnect terminal INDEX (0 is the first net) of INSTANCE
 #   params INSTANCE {k v ...}  append parameters to the instance line
+#   terminal INSTANCE NET CELL add NET as the last terminal and call CELL instead
 # and extra nets become ports of the copy, so a bench can reach internal nodes.
 proc netlist::derive {cell newname extraports edits} {
     set out {}
@@ -54,6 +55,13 @@ proc netlist::derive {cell newname extraports edits} {
                     foreach {k v} $a {
                         lappend words $k=$v
                     }
+                }
+                terminal {
+                    set at [llength $words]
+                    while {[string first = [lindex $words $at-1]] >= 0} {
+                        incr at -1
+                    }
+                    set words [lreplace $words $at-1 $at-1 $a $b]
                 }
                 default {
                     error "unknown netlist edit $kind"
