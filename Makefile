@@ -8,20 +8,30 @@ all: build
 include mk/sequencer.mk
 include mk/sizing.mk
 include mk/layout.mk
+include mk/record.mk
 
 build: seq
 
 # the whole channel at the typical corner
-readout: build
+readout: build layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 test-units: build test-seq test-sizing test-layout
 	tclsh tests/bench/test_loopgain.tcl
+	tclsh tests/bench/test_stab.tcl
 
 test: test-units check
 
-check: build
-	$(SIGNOFF) run $(CONFIG)
+SCHEMATIC_VIEW := -D view=schematic -D ota_layout= -D caps_layout= -D parasitics=
+
+# every configuration runs, and the first failure is reported at the end
+check: build layout
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) $(SCHEMATIC_VIEW) || status=1; \
+	$(SIGNOFF) run signoff/ota.toml || status=1; \
+	$(SIGNOFF) run signoff/cds_caps.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

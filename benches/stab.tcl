@@ -1,15 +1,6 @@
 # stab: phase margin of the main, auto-zero and booster loops by double injection
 source [file join [file dirname [info script]] loopgain.tcl]
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "stab: $name is not set"
-        exit 2
-    }
-}
-set root [pwd]
-set folder $env(SIGNOFF_DIR)
-
 proc slurp {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -17,16 +8,28 @@ proc slurp {path} {
     return $text
 }
 
-# the ota subcircuit, from the sign-off netlist once the cell is listed there
-proc ota_text {} {
-    global env root
-    foreach path [list $env(SIGNOFF_NETLIST) [file join $root cells ota.sp]] {
-        set text [slurp $path]
-        if {[regexp -nocase -lineanchor {^\.subckt\s+ota\s.*?^\.ends[^\n]*} $text found]} {
-            return [list $found [expr {$path eq $env(SIGNOFF_NETLIST)}]]
-        }
+# The ota subcircuit of the netlist. There is no fallback to the schematic file,
+# so a netlist without ota can never print schematic margins under another view,
+# and an extracted ota must carry its parasitic capacitors.
+proc ota_text {text view} {
+    if {$view ni {extracted schematic}} {
+        error "stab: view must be extracted or schematic, not '$view'"
     }
-    error "stab: no ota subcircuit found"
+    set lines [split [string map {"\n+" " "} $text] \n]
+    set start [lsearch -regexp -nocase $lines {^\s*\.subckt\s+ota(\s|$)}]
+    if {$start < 0} {
+        error "stab: the netlist holds no ota subcircuit"
+    }
+    set end [lsearch -start $start -regexp -nocase $lines {^\s*\.ends}]
+    if {$end < 0} {
+        error "stab: the ota subcircuit has no .ends"
+    }
+    set body [lrange $lines $start $end]
+    set capacitors [llength [lsearch -all -regexp -nocase $body {^\s*c\S*\s}]]
+    if {$view eq "extracted" && $capacitors == 0} {
+        error "stab: the extracted view's ota holds no parasitic capacitors"
+    }
+    return [join $body \n]
 }
 
 # Every MOS whose gate is the net moves to a new load net, and both nets become ports.
@@ -55,6 +58,27 @@ proc break_at {text net} {
         error "stab: no gate on net $net"
     }
     return [join $out \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)]} {
+        puts stderr "stab: $name is not set"
+        exit 2
+    }
+}
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh benches/stab.tcl extracted|schematic"
+    exit 2
+}
+set root [pwd]
+set folder $env(SIGNOFF_DIR)
+if {[catch {ota_text [slurp $env(SIGNOFF_NETLIST)] [lindex $argv 0]} ota]} {
+    puts $ota
+    exit 1
 }
 
 set common {
@@ -96,7 +120,6 @@ vinj load drive dc 0 ac 1
 iinj 0 load dc 0 ac 0
 }
 
-lassign [ota_text] ota listed
 set loops [dict create \
     main [list $amplify "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold vdd 0 vpix cds"] \
     az [list $autozero "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold vdd 0 vpix cds"] \
@@ -117,9 +140,6 @@ foreach loop [dict keys $loops] {
     puts $handle "stab $loop"
     puts $handle ".include $env(SIGNOFF_HEADER)"
     puts $handle ".include $env(SIGNOFF_NETLIST)"
-    if {!$listed} {
-        puts $handle ".include [file join $root cells ota.sp]"
-    }
     puts $handle ".include [file join $root cells cds.sp]"
     if {$net ne ""} {
         puts $handle [break_at $ota $net]

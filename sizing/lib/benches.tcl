@@ -27,6 +27,7 @@ namespace eval bench {
     }
 
     variable ota_cells {ota boost_ncascode boost_pcascode}
+    variable cds_cells {cds cds_caps tgate lv_inv lv_nand2 lv_nor3 lv_delay level_shifter}
 }
 
 proc bench::bias_lines {} {
@@ -50,6 +51,8 @@ proc bench::bias_lines {} {
             }
         }
     }
+    # the diodes start near their levels, since a lone diode on a current can start singular
+    lappend lines ".nodeset v(vbp)={vdd-0.35} v(vbpl)={vdd-0.35} v(vbpc)={vdd-0.65} v(vbnc)=0.55 v(vbns)=0.3 v(vbn)=0.35"
     return [join $lines \n]
 }
 
@@ -276,28 +279,38 @@ proc bench::booster_loops {folder corner ota boosters} {
     return $figs
 }
 
-# Auto-zero loop: unity feedback through the az switch resistance into the
-# summing node, broken at the output.
+# Auto-zero loop as the sign-off stability bench has it: the OTA in unity
+# feedback through the cds cell's az gate, with its capacitors, switches and
+# the column on the summing node, broken at the OTA output.
 proc bench::autozero {folder corner ota boosters} {
     variable ota_cells
+    variable cds_cells
     set netlist [netlist::derive ota ota_bench {} [booster_edits $boosters]]
-    set text [spice::header "auto-zero loop" $corner $ota_cells]
+    set text [spice::header "auto-zero loop" $corner [concat $ota_cells $cds_cells]]
     append text \n$netlist\n
-    append text "vdd vdd 0 {vdd}\n[bias_lines]\n"
+    append text "vdd vdd 0 {vdd}\nvpix vpix 0 {vpix}\n[bias_lines]\n"
     append text [join {
+        "vrefsrc vrefs 0 0.4"
+        "rref vrefs vref 200"
+        "vcolsrc cols 0 1.0"
+        "rcol cols col 2k"
+        "ccol col 0 0.5p"
+        "vaz az 0 {vdd}"
+        "vfb fb 0 0"
+        "vhold hold 0 0"
+        "chold held 0 200f"
         "vprobe out outr dc 0 ac 0"
         "iprobe 0 outr dc 0 ac 0"
-        "raz outr in 20k"
-        "csum in 0 550f"
-        "cown out 0 40f"
+        "xcds col in outr held vref az fb hold vdd 0 vpix cds"
     } \n]\n
     append text "[ota_instance ota_bench $ota]\n[nodesets 0]\n"
     append text ".control\nset num_threads=1\nop\n[node_probes {in out}]\n"
+    append text "let t=@n.xota.xm1.nsg13_lv_nmos\[ige\]\necho \"fig m1_ige \$&t\"\n"
     append text "alter vprobe acmag=1\nac dec 20 10k 50g\nwrdata az1.txt v(out) v(outr) i(vprobe)\nalter vprobe acmag=0\n"
     append text "alter iprobe acmag=1\nac dec 20 10k 50g\nwrdata az2.txt v(out) v(outr) i(vprobe)\n"
     append text ".endc\n.end\n"
     set output [spice::run $folder autozero $text]
-    set figs [spice::figures $output {v_in v_out}]
+    set figs [spice::figures $output {v_in v_out m1_ige}]
     lassign [spice::read_wrdata [file join $folder az1.txt] 3] f va vb
     lassign [spice::read_wrdata [file join $folder az2.txt] 3] f - - ip
     lassign [measure::margin $f [measure::loop_gain $va $vb $ip]] fc pm
@@ -305,7 +318,6 @@ proc bench::autozero {folder corner ota boosters} {
     dict set figs az_pm $pm
     return $figs
 }
-
 
 # Fold-node poles of both boosters. The booster outputs are tied to AC ground
 # by large capacitors, which leave the operating point alone, so a current into

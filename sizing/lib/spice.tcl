@@ -1,12 +1,13 @@
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
-    # corner name: mos cap res temperature vdd
+    # corner name: mos cap res temperature vdd vpix
     variable corners {
-        tt      {tt typ typ  27  1.2}
-        ss_cold {ss wcs wcs -20  1.14}
-        ss_hot  {ss wcs wcs  85  1.14}
-        ff_hot  {ff bcs bcs  85  1.26}
+        tt               {tt typ typ  27  1.2  3.3}
+        ss_cold          {ss wcs wcs -20  1.14 3.0}
+        ss_hot           {ss wcs wcs  85  1.14 3.0}
+        ff_hot           {ff bcs bcs  85  1.26 3.6}
+        x_ff_hot_vdd_low {ff bcs bcs  85  1.14 3.0}
     }
 }
 
@@ -15,8 +16,8 @@ proc spice::corner {name} {
     if {![dict exists $corners $name]} {
         error "unknown corner $name"
     }
-    lassign [dict get $corners $name] mos cap res temp vdd
-    return [dict create mos $mos cap $cap res $res temp $temp vdd $vdd]
+    lassign [dict get $corners $name] mos cap res temp vdd vpix
+    return [dict create mos $mos cap $cap res $res temp $temp vdd $vdd vpix $vpix]
 }
 
 proc spice::header {title corner cells} {
@@ -28,7 +29,7 @@ proc spice::header {title corner cells} {
     lappend lines ".lib cornerCAP.lib cap_[dict get $c cap]"
     lappend lines ".lib cornerRES.lib res_[dict get $c res]"
     lappend lines ".temp [dict get $c temp]"
-    lappend lines ".param vdd=[dict get $c vdd]"
+    lappend lines ".param vdd=[dict get $c vdd] vpix=[dict get $c vpix]"
     foreach cell $cells {
         lappend lines ".include [file join $root cells $cell.sp]"
     }
