@@ -191,18 +191,33 @@ proc booster_trial {side params} {
     set loops [bench::booster_loops [folder booster_loops] tt $ota $trial]
     set folds [bench::fold_poles [folder booster_folds] tt $ota $trial]
     lassign [bench::open_loop [folder booster_gain] tt $ota $trial {0.4 0.8}] figs results
-    lassign [bench::open_loop [folder booster_gain_hot] ss_hot $ota $trial {0.4 0.8}] - hot
+    lassign [bench::open_loop [folder booster_gain_hot] ss_hot $ota $trial {0.4 0.8}] hot_figs hot
     set tag [expr {$side eq "xbn" ? "n" : "p"}]
-    set node [dict get $poles [expr {$side eq "xbn" ? "px" : "py"}]]
+    set pole [expr {$side eq "xbn" ? "px" : "py"}]
+    set node [dict get $poles $pole]
     set ugf [dict get $loops boost${tag}_ugf]
+    # the ratio spreads by about 10% over the corners, highest at ss_cold and lowest at ff_hot
+    set spread {}
+    foreach corner {ff_hot ss_cold} {
+        set cpoles [bench::node_poles [folder booster_poles_$corner] $corner $ota $trial]
+        set cloops [bench::booster_loops [folder booster_loops_$corner] $corner $ota $trial]
+        dict set spread $corner [dict create ratio [expr {[dict get $cloops boost${tag}_ugf] / [dict get $cpoles $pole]}] \
+            pm [dict get $cloops boost${tag}_pm]]
+    }
     if {$side eq "xbn"} {
         set supply [expr {[dict get $figs L0_bn_tail_ids] + [dict get $figs L0_bn_load_ids]}]
     } else {
         set supply [expr {[dict get $figs L0_bp_fold_ids] + [dict get $figs L0_bp_ref_ids]}]
     }
     return [dict create node $node ugf $ugf ratio [expr {$ugf / $node}] pm [dict get $loops boost${tag}_pm] \
+        ratio_ff [dict get $spread ff_hot ratio] ratio_ss [dict get $spread ss_cold ratio] \
+        pm_ff [dict get $spread ff_hot pm] pm_ss [dict get $spread ss_cold pm] \
         fold [expr {[dict get $folds fold$tag] / $node}] booster_db [dict get $loops boost${tag}_gain_db] \
-        supply $supply gain [lowest_gain $results] gain_hot [lowest_gain $hot]]
+        supply $supply gain [lowest_gain $results] gain_hot [lowest_gain $hot] \
+        m1_hot [margin [dict create {*}[dict_prefix $hot_figs L0_]] m1] \
+        m2_hot [margin [dict create {*}[dict_prefix $hot_figs L0_]] m2] \
+        m3_hot [margin [dict create {*}[dict_prefix $hot_figs L1_]] m3] \
+        m4_hot [margin [dict create {*}[dict_prefix $hot_figs L1_]] m4]]
 }
 
 proc step_booster {side grid} {
@@ -212,9 +227,17 @@ proc step_booster {side grid} {
     record::section "step 4: $name"
     record::line "tt, $pole is the node pole with the booster's input on the node and its output on a held copy of the gate;"
     record::line "the fold pole is the booster's fold node with its output held, as a multiple of $pole."
-    record::line "window: 0.30 to 0.35 of $pole, fold pole 1.5 times $pole or more, loop margin 55 degrees or more,"
-    record::line "gain 81 dB or more at ss_hot; the lowest supply current inside wins, and the corners check it below."
-    record::line "params | ${pole}_ghz ugf_mhz ratio fold_x pm_deg booster_db supply_ua gain_db_tt gain_db_ss_hot"
+    record::line "window: 0.30 (at ff_hot) to 0.35 (at ss_cold) of $pole, fold pole 1.5 times $pole or more at tt,"
+    record::line "loop margin 55 degrees or more at tt, ff_hot and ss_cold,"
+    if {$side eq "xbn"} {
+        record::line "gain 81 dB or more at ss_hot, m1 and m2 35 mV or more out of triode at ss_hot and out 0.4 V (the booster's"
+        record::line "offset moves x; repair 2 asks 40 mV, and step 2 shows the x reference's drift holds the best to 37 to 38 mV);"
+    } else {
+        record::line "gain 81 dB or more at ss_hot, m3 and m4 15 mV or more out of triode at ss_hot and out 0.8 V (the two"
+        record::line "share about 35 mV there, and the booster's offset moves y between them);"
+    }
+    record::line "the lowest supply current inside wins, and the corners check it below."
+    record::line "params | ${pole}_ghz ugf_mhz ratio fold_x pm_deg (tt) ratio pm_deg (ff_hot) ratio pm_deg (ss_cold) booster_db supply_ua gain_db_tt gain_db_ss_hot m1_mv m2_mv m3_mv m4_mv (ss_hot)"
     set inside {}
     set near {}
     foreach params $grid {
@@ -223,12 +246,17 @@ proc step_booster {side grid} {
             continue
         }
         dict with r {
-            record::line "[netlist::param_list $params] | [record::ghz $node] [record::mhz $ugf] [format %.3f $ratio] [format %.2f $fold] [record::deg $pm] [record::db $booster_db] [record::ua $supply] [record::db $gain] [record::db $gain_hot]"
-            set fits [expr {$pm >= 55.0 && $fold >= 1.5 && $gain_hot >= 81.0}]
-            if {$fits && $ratio >= 0.30 && $ratio <= 0.35} {
+            record::line "[netlist::param_list $params] | [record::ghz $node] [record::mhz $ugf] [format %.3f $ratio] [format %.2f $fold] [record::deg $pm] [format %.3f $ratio_ff] [record::deg $pm_ff] [format %.3f $ratio_ss] [record::deg $pm_ss] [record::db $booster_db] [record::ua $supply] [record::db $gain] [record::db $gain_hot] [record::mv $m1_hot] [record::mv $m2_hot] [record::mv $m3_hot] [record::mv $m4_hot]"
+            if {$side eq "xbn"} {
+                set held [expr {min($m1_hot, $m2_hot) >= 0.035}]
+            } else {
+                set held [expr {min($m3_hot, $m4_hot) >= 0.015}]
+            }
+            set fits [expr {min($pm, $pm_ff, $pm_ss) >= 55.0 && $fold >= 1.5 && $gain_hot >= 81.0 && $held}]
+            if {$fits && $ratio_ff >= 0.30 && $ratio_ss <= 0.35} {
                 lappend inside [list $supply $params]
             } elseif {$fits} {
-                lappend near [list [expr {abs($ratio - 0.315)}] $params]
+                lappend near [list [expr {max(0.30 - $ratio_ff, $ratio_ss - 0.35)}] $params]
             }
         }
     }

@@ -108,7 +108,8 @@ proc bench::servo_lines {} {
 }
 
 proc bench::nodesets {{servo 1}} {
-    set servo_node [expr {$servo ? "v(servo)=0.48 " : ""}]
+    # out starts at its level, or the servo can settle on out near ground (ff_hot, out 0.4 V)
+    set servo_node [expr {$servo ? "v(servo)=0.48 v(out)=\{vout\} " : ""}]
     return ".nodeset ${servo_node}v(in)=0.48 v(xota.x)=0.15 v(xota.y)={vdd-0.17} v(xota.gn)=0.75 v(xota.gp)=0.5"
 }
 
