@@ -16,7 +16,7 @@ build: seq
 readout: build layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
-test-units: build test-seq test-sizing test-layout
+test-units: build test-seq test-sizing test-layout layout-rules
 	tclsh tests/bench/test_loopgain.tcl
 	tclsh tests/bench/test_stab.tcl
 

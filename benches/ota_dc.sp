@@ -17,6 +17,13 @@ eservo drive mid out tgt 1000
 rservo drive hold 1g
 cservo hold 0 1
 vac in hold dc 0 ac 1
+* Diodes hold the input between about -1.6 and 2.6 V: unclamped, the servo has a false solution
+* with out near ground and the input hundreds of volts below it. They carry about 10 fA here.
+vclamplo clamplo 0 -1
+vclamphi clamphi 0 2
+dclamplo clamplo hold dclamp
+dclamphi hold clamphi dclamp
+.model dclamp d is=1e-14
 xota in out vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota
 * cds load in the amplify phase
 cload out 0 320f

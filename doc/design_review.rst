@@ -4,7 +4,8 @@ Design review
 The plan of the channel was reviewed against the specification before the circuits were drawn up,
 and again later on a second reading of the plan. Each finding below keeps its failing case, its
 severity, the fix that was made (or the reason for none), and the test or run that covers it. The
-state is that of the sign-off run that the README names; schematic figures throughout.
+state is that of the sign-off runs that the README names: the extracted view (``signoff run
+signoff/readout.toml``) and the schematic view of the same configuration.
 
 First review
 ------------
@@ -41,24 +42,26 @@ First review
      - A booster at half its node pole leaves about 45 degrees in its loop.
      - serious
      - Each booster's unity-gain frequency is a sizing target, with its loop margin a constraint.
-     - pm_boost_ncascode and pm_boost_pcascode at every corner, both met. The planted fault
-       ``booster_at_node_pole`` raises the NMOS-cascode booster's current and must fail
-       pm_boost_ncascode.
+     - pm_boost_ncascode and pm_boost_pcascode at every corner, both met on both views. The planted
+       fault ``booster_at_node_pole`` draws the NMOS-cascode booster's fold cascode 2 um long, in
+       the cell and in the layout script's table, and is caught by pm_boost_ncascode (42.2 to 50.1
+       degrees in the extracted run).
    * - R4
      - Sizing M1 for the stated margins pulls P_X down onto the booster window.
      - serious
      - M1 is sized for auto-zero margin as in the reference paper's procedure, with P_X and P_Y
        budgets; the specification's margins are minimum checks.
      - The OTA sizing record prints P_X and P_Y for every step (``make sizing``), and settle_tail
-       is met at every corner. The record does not reach 75 degrees in auto-zero with a 20 kOhm
-       switch, nor boosters at 0.3 of their node poles with enough loop margin, and says so.
+       is met at every corner. The record does not reach 75 degrees in auto-zero within M1's gate
+       current (53.7), and says so; both boosters now sit inside their window (R11).
    * - R5
      - The NMOS stack needs about 0.46 V at out 0.4 V and 85 C, and the PMOS stack 348 mV at out
        0.8 V and 1.14 V.
      - serious
      - x and y track the saturation voltages through self-cascode references, and the headroom is
        checked at both slow corners.
-     - ota_gain at ss_hot and ff_hot: met, 80.2 and 81.4 dB.
+     - ota_gain at every corner on both views and at the crossings: 80.58 dB at ss_hot and 81.43 at
+       ff_hot on the extracted OTA.
    * - R6
      - The sink cascode gate cannot be made from vdd, and the column sits lower than planned.
      - serious
@@ -76,12 +79,13 @@ First review
      - No corner pairs low vdd with high vpix, where the level shifter's pull-down is weakest.
      - minor
      - The pull-downs are twice the width that still flipped at ss, -20 C, 1.14 V, 3.6 V.
-     - The level shifter's block run at that crossing. The other crossing runs are pending.
+     - Each block's shortest bench at four crossings, in the crossing record (``make crossings``).
    * - R9
      - hv gates see 3.6 V at ff_hot against a stated 3.3 V rating.
      - minor
      - hv devices that see vpix use at least 0.6 um (NMOS) and 0.5 um (PMOS). The vpix range stands.
-     - No row; the stress is stated in the README.
+     - No row; the stress is a stated operating condition in the README, with the kit's figure
+       and its source (repair 5 below).
    * - R10
      - Offset at one corner leaves the model without its parameters elsewhere, and CI time was
        under-budgeted.
@@ -108,15 +112,17 @@ Second review
      - The channel bench prints the dark, half and full-scale swings and gives no error figure
        unless the dark read stays within 10 mV and the half and full-scale reads lie in order
        between 20 and 100 mV.
-     - function and function_typical. A sink that compresses the swing is not caught yet, because
-       the bench photodiode's full-scale swing moves from 27 to 99 mV over the corners (pending).
+     - function and function_typical. The bands are now tighter (repair 3): dark within 3 mV, half
+       scale 40 to 60 mV and full scale 80 to 110 mV at every corner and crossing, so a sink that
+       compresses the swing fails.
    * - C2
      - No run holds settling and gain on the extracted OTA and capacitors together, so 1.5 fF of
        drawn coupling between sum and fb (gain 3.94) would pass.
      - serious
-     - Planned: an analog configuration with both extracted cells in the settle bench, and the
-       extracted OTA in ota_dc and stab, at every corner against the same limits.
-     - Not built; pending with the layout.
+     - readout.toml gives both drawn cells their layout, so settle, ota_dc and stab run the extracted
+       OTA and capacitor array together at every corner; CI runs it as the schematic view too.
+     - The extracted run: closed_loop_gain 4.0068 to 4.0090, settle_60ns 53.7 uV at worst (ss_hot).
+       cds_caps.toml holds the drawn array alone, with its own planted via fault.
    * - C3
      - Settling sampled at 60 ns alone passes an error that crosses zero there and leaves the band
        afterwards.
@@ -124,3 +130,110 @@ Second review
      - err60_uv is the largest absolute error from 60 ns to 1 us after the step, against the value
        at 1 us.
      - settle_60ns at every corner: met, 32.6 uV at worst (ff_hot).
+
+Review of the first cut
+-----------------------
+
+The first cut was measured against the plan, and five repairs were asked for. Each is listed with
+the case that failed, the fix, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 30
+
+   * - Repair
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - 1
+     - The sizing record put boost_ncascode at 0.13 and boost_pcascode at 0.19 to 0.21 of their
+       loaded node poles at every corner, against 0.3 to 0.5.
+     - Both boosters redesigned (design review R11, R12). The sizing step places each booster at
+       0.30 (ff_hot) to 0.35 (ss_cold) of its loaded node pole with the bandwidth from input-pair
+       current, holds the fold-node pole at 1.5 times the node pole, the loop margin at 55 degrees,
+       ota_gain at 81 dB at ss_hot and the stack's margins in the same trial, and records each
+       booster's current.
+     - The sizing record (``make sizing``): 0.303 to 0.345 at the four corners and the fast hot
+       low-supply crossing, fold poles 1.62 to 2.09 times the node pole, loops 57.4 to 67.9 degrees,
+       30.6 and 24.1 uA at tt; every trial is listed. The cells hold the record's choice.
+   * - 2
+     - ota_gain was met by 0.2 dB at ss_hot, M1 sat 14 mV into triode at out 0.4 V at ff_hot, and
+       ota_dc read 79.1 dB at ff, 85 C, 1.14 V. boost_ncascode's 2 um load took its gate from 0.5 um
+       devices.
+     - M1 10 by 0.25 um, M2 24 by 0.7 um, M4 1 um long; the booster loads and fold sinks mirror
+       from diodes of their own length (vbpl, vbns).
+     - ota_dc: 80.58 to 85.68 dB on the extracted OTA at the four corners; the sizing record reads
+       81.7 dB at the fast hot low-supply crossing. The 81 dB aim is missed at ss_hot on the real
+       bias (80.58), and M1 and M2 reach 39 and 37 mV against 40 (pending under sizing-targets).
+   * - 3
+     - The channel bench's photodiode swung the column by 12 to 99 mV at full scale over the corners
+       and crossings, because an ideal switch reset it above the transfer barrier.
+     - The pinned-diode bench model (design review R14): a collapsing capacitance that conserves
+       charge; no bench element touches the floating diffusion. Dark, half and full charges swing
+       the column by about 0, 50 and 100 mV at tt, and err_mv is printed only inside the bands.
+     - function at the four corners (dark 1.4 to 2.2 mV, half 47.8 to 50.1, full 96.5 to 102.1 mV)
+       and in the crossing record; pixel_lag on the pixel's block bench (dark, full, dark, dark
+       rows: -0.02 to 0.05 mV).
+   * - 4
+     - The sizing record's auto-zero loop assumed a 20 kOhm switch (45.2 to 45.9 degrees) where the
+       stab bench has the drawn 8 kOhm hv switch (65 degrees).
+     - The sizing target's auto-zero loop runs through the cds cell's az gate with its capacitors
+       and the column, as the stab bench does.
+     - Sizing record 53.7 to 60.2 degrees at the four corners against pm_autozero 52.2 to 59.7 in the
+       extracted run: within 1.5 degrees at each corner.
+   * - 5
+     - The hv switches and pixel devices see 3.6 V at ff_hot, above the 3.3 V that the kit rates at
+       their lengths.
+     - Kept as a stated operating condition: the SG13G2 Process Specification gives 3.3 V for the
+       thick-oxide devices' gates, and the channel sees vpix up to 3.6 V, as the specification's
+       range allows.
+     - No row; the README and the datasheet state it.
+
+Second round of the design review
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R11
+     - Trials at 0.29 to 0.37 of the loaded node pole kept only 40 to 52 degrees in the booster loop,
+       because a 2 um fold device put the fold node near the node pole.
+     - serious
+     - Fold sinks of 1 um and 0.5 um with short fold cascodes; the fold-node pole is a constraint of
+       the sizing step, and the window is checked at ff_hot and ss_cold inside each trial.
+     - The sizing record (fold poles 1.62 to 2.09 times the node pole), pm_boost_ncascode (64.0 to
+       71.5) and pm_boost_pcascode (55.7 to 58.1) on the extracted cells at the four corners.
+   * - R12
+     - Shorter load devices bought 11% of booster bandwidth and cost the gain row (76 to 79.7 dB at
+       ss_hot).
+     - serious
+     - The bandwidth comes from input-pair current, and ota_gain at ss_hot is a constraint in the
+       same trial.
+     - The sizing record's gain columns, and ota_gain at every corner on both views.
+   * - R13
+     - The power table understated the rest of the channel; two boosters in the window would reach
+       160 to 178 uW.
+     - serious
+     - Bias branches at a quarter of the reference; booster currents are recorded outputs of the
+       sizing step.
+     - power at tt: 164.5 uW in the channel bench (limit 180, design cap 170).
+   * - R14
+     - A clamped photodiode model drains the floating diffusion through the open transfer gate.
+     - serious
+     - The bench photodiode's capacitance collapses above the pinning voltage; no clamp.
+     - function's bands at every corner and in the crossing record, and pixel_lag.
+   * - R15
+     - stab.tcl fell back to cells/ota.sp, so the extracted view could print schematic margins.
+     - serious
+     - Both views list ota and both booster cells in [library] and in stab's cell list; stab.tcl
+       fails when its netlist holds no ota, and in the extracted view when that ota carries no
+       parasitic capacitors.
+     - tests/bench/test_stab.tcl (a netlist without ota, a plain ota under the extracted view, an
+       extracted ota, a wrong view name), run by ``make test``; the extracted run's stab reads the
+       extracted netlist.

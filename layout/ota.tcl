@@ -40,15 +40,16 @@ device bp.mt nmos 6  2    6  bp_tail vbn   vss     vss ;# six vbn unit fingers, 
 device bp.ma nmos 16 0.5  8  bp_fold y     bp_tail vss ;# gm sets the unity-gain frequency
 device bp.mb nmos 16 0.5  8  vdd     vrefy bp_tail vss ;# matches bp.ma
 device bp.mf pmos 24 0.5  12 bp_fold vbp   vdd     vdd ;# twelve vbp unit fingers
-device bp.mc pmos 6  0.2  3  gp      vbpc  bp_fold vdd ;# short channel for the fold-node pole
+device bp.mc pmos 6  0.16 3  gp      vbpc  bp_fold vdd ;# 0.16 um keeps the loop margin at the fast cold crossing
 device bp.ml nmos 3  2    3  gp      vbn   vss     vss ;# single sink, reaches the m3 gate at 0.3 v
 
-# rows from the bottom, nmos first
+# rows from the bottom, ordered so that each booster's input pair sits next to the row of the
+# node it senses and of its fold devices: x, bn_fold, y and bp_fold each span two neighbouring rows
 # a braced pair is interdigitated abba, and each device in dummies gets a shorted finger at both ends
 set rows {
     {bn.mf bn.mc m1 m2}
-    {bp.ml {bp.ma bp.mb} bp.mt}
     {bn.mt {bn.ma bn.mb}}
+    {bp.ml {bp.ma bp.mb} bp.mt}
     {m3 bp.mc bp.mf}
     {bn.ml m4}
 }
@@ -225,10 +226,8 @@ foreach row $rows {
             error "row $row mixes device types or bulks"
         }
     }
+    # each pmos row has a well of its own, with a gap wherever the device type changes
     if {$type_before ne "" && $type ne $type_before} {
-        if {$type eq "nmos"} {
-            error "nmos rows must come before the pmos rows"
-        }
         set y [expr {$y + $well_gap}]
     }
     set type_before $type

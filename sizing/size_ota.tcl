@@ -236,7 +236,7 @@ proc step_booster {side grid} {
         record::line "gain 81 dB or more at ss_hot, m3 and m4 15 mV or more out of triode at ss_hot and out 0.8 V (the two"
         record::line "share about 35 mV there, and the booster's offset moves y between them);"
     }
-    record::line "the lowest supply current inside wins, and the corners check it below."
+    record::line "the widest worst-case loop margin inside wins, and the corners check it below."
     record::line "params | ${pole}_ghz ugf_mhz ratio fold_x pm_deg (tt) ratio pm_deg (ff_hot) ratio pm_deg (ss_cold) booster_db supply_ua gain_db_tt gain_db_ss_hot m1_mv m2_mv m3_mv m4_mv (ss_hot)"
     set inside {}
     set near {}
@@ -254,15 +254,17 @@ proc step_booster {side grid} {
             }
             set fits [expr {min($pm, $pm_ff, $pm_ss) >= 55.0 && $fold >= 1.5 && $gain_hot >= 81.0 && $held}]
             if {$fits && $ratio_ff >= 0.30 && $ratio_ss <= 0.35} {
-                lappend inside [list $supply $params]
+                lappend inside [list [expr {min($pm, $pm_ff, $pm_ss)}] $supply $params]
             } elseif {$fits} {
                 lappend near [list [expr {max(0.30 - $ratio_ff, $ratio_ss - 0.35)}] $params]
             }
         }
     }
     if {[llength $inside]} {
-        set params [lindex [lsort -real -index 0 $inside] 0 1]
-        record::line "chosen, the lowest supply inside the window: [netlist::param_list $params]"
+        # the loop margin is the row that the corners and the layout eat into, so the widest wins
+        set params [lindex [lsort -real -decreasing -index 0 [lsort -real -index 1 $inside]] 0 2]
+        record::line "chosen, the widest loop margin over tt, ff_hot and ss_cold inside the window, the lower supply on a tie:"
+        record::line "  [netlist::param_list $params]"
     } elseif {[llength $near]} {
         set params [lindex [lsort -real -index 0 $near] 0 1]
         record::line "FAILED step 4 target: no point inside the window, closest: [netlist::param_list $params]"
@@ -299,7 +301,7 @@ set pgrid {}
 foreach {win nin} {12u 6 16u 8 20u 10} {
     foreach ntail {5 6 7} {
         foreach nload {2 3 4} {
-            foreach lcas {0.13u 0.2u} {
+            foreach lcas {0.13u 0.16u 0.2u} {
                 set nfold [expr {int(round((2.5 * $ntail / 2 + 2.5 * $nload) / 1.25))}]
                 lappend pgrid [list win $win nin $nin wtail [netlist::micron [expr {$ntail * 1e-6}]] ntail $ntail \
                     wfold [netlist::micron [expr {$nfold * 2e-6}]] nfold $nfold lcas $lcas \

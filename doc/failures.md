@@ -12,15 +12,33 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **False operating points of the boosted cascode.** The OTA has operating points with a booster at a rail (for example out at 1.2 V with the NMOS-cascode booster's output at ground). The ota_dc servo landed on one at ff_hot for two output levels, and a servo clamped to the rails made the solver fail at tt. Every deck with an operating point now gives nodesets on x, gn, gp and the summing node near the working point, and the start-up bench shows that the circuit powers up into the working one.
 
-**PMOS-cascode booster loop margin.** The loop margin of boost_pcascode read 53.9 to 54.5 degrees in the stab bench at ss_cold and tt (`signoff sim`), where the cascode node carries the real cds load, against 61 degrees in the sizing bench. The booster's tail was cut from five to four vbn fingers and its fold from seven to six vbp fingers, which keeps its branches balanced. In the sign-off run the margin is now 59 degrees at worst, and the lowest DC gain (80.2 dB at ss_hot) has little margin left. The cell therefore differs from the booster that the sizing record picks.
+**PMOS-cascode booster loop margin in the first cut.** The loop margin of boost_pcascode read 53.9 to 54.5 degrees in the stab bench at ss_cold and tt, where the cascode node carries the real cds load, against 61 degrees in the sizing bench, and the first cut's cell left the sizing record's choice to get it back. The booster was redesigned with the window below; its sizing step now checks the loop margin at tt, ff_hot and ss_cold, and the cells hold what the record chooses (`make sizing`, sizing record, 'holds the choice').
 
-**Photodiode model lag.** A bench capacitor as the photodiode shares its charge with the floating diffusion instead of emptying into it, so each read left the diode below its empty level and the dark read of the next row swung the column by 46 to 73 mV in the pixel block bench at the four corners. The channel bench now sets the diode to the floating diffusion's level while rst is high (a bench switch standing for a pinned diode's reset), which keeps the dark read within 1 mV in the sign-off run. The diode then sits above the transfer barrier, so the first 1.5 to 1.7 fC of a read do not transfer, and that threshold moves with the corner. Bench models with a complete transfer (a bench well behind a one-way switch, a reset through a copy of the transfer gate) either lagged over several rows or took charge from the transfer gate's own edge, and were dropped.
+**Photodiode model lag.** A bench capacitor as the photodiode shares its charge with the floating diffusion instead of emptying into it, so each read left the diode below its empty level and the dark read of the next row swung the column by 46 to 73 mV in the pixel block bench at the four corners. Two complete-transfer models were tried and dropped: a bench well behind a one-way switch lagged over several rows, and a reset through a copy of the transfer gate took charge from the transfer gate's own edge. The first cut then reset the diode to the floating diffusion with an ideal bench switch, which left the diode above the transfer barrier, so the first 1.5 to 1.7 fC of a read never transferred. The full-scale swing moved from 27 to 99 mV over the corners and read 12 mV at ff, -20 C, 1.26 V, where the channel bench failed its own swing check. A diode that cannot rise above 1.2 V would be a clamp, and would drain the floating diffusion through the open gate (design review R14).
+
+**Pinned-diode bench model.** The channel and pixel benches now hold the diode's charge as q = cwell min(v - vpin, 0), smoothed, on a node of its own with a controlled source returning its current, so the charge is conserved and an empty diode floats up to the transfer gate's pinch-off without pulling on the floating diffusion. No bench element touches the floating diffusion. Every tx edge pumps 0.5 to 0.8 fC between the diode and the gate, so the diode starts with 1.2 fC and a first row brings it to the state that a read leaves. In the pixel block bench (`signoff sim signoff/readout.toml pixel` at the four corners) dark, full, dark and dark rows read 1.4 to 2.2 mV, 94.9 to 99.8 mV, and the dark row after the full one differs from the first by -0.02 to 0.05 mV.
+
+**Transfer gate's diode-side junction.** With a drain junction on the diode side, the transfer device held charge above the pinning voltage, and a dark row after a full one read 3.2 mV higher at the hot corners in the pixel block bench. The diode is the device's source and has no junction of its own (as=1e-20, since as=0 makes the kit compute an area).
+
+**Shifter glitch at power-up.** The channel bench's supplies ramp from zero, and with vpix up before vdd the level shifters passed a glitch onto tx while their inputs had no supply, which put charge into the diode before the first row. vpix now ramps after vdd.
+
+**Booster placement and the fold node (design review R11, R12).** The first sizing record put boost_ncascode at 0.13 and boost_pcascode at 0.19 to 0.21 of their loaded node poles. Its trials at 0.29 to 0.37 kept only 40 to 52 degrees in the booster loop, because a 2 um fold device put the booster's fold-node pole near the node pole, and shorter load devices bought 11% of bandwidth while the gain fell to 76 to 79.7 dB at ss_hot. Both boosters were redesigned: the fold sinks are 1 um (NMOS side) and 0.5 um (PMOS side), the fold cascodes 0.3 and 0.2 um, and the bandwidth comes from input-pair current (18 vbp fingers, 22.5 uA, in the NMOS-cascode booster). The sizing step checks the ratio at ff_hot and ss_cold, the fold pole and the gain inside the same trial. In the sizing record both boosters sit at 0.303 to 0.345 of their loaded node poles at the four corners and the fast hot low-supply crossing, fold poles at 1.62 to 2.09 times them, with 57.4 to 67.9 degrees in their loops.
+
+**Booster mirrors across lengths (repair 2).** boost_ncascode's 2 um load took its gate from vbp, made by 0.5 um devices, so its current was no copy over the corners. Each booster current is now mirrored from a diode of its own length: the NMOS-cascode booster's 1 um load from vbpl, its 1 um fold sink from vbns, and the main branch's 1 um M4 from vbpl as well.
+
+**M4 at 1 um.** With a 0.5 um M4 the PMOS side's output resistance held the gain at out 0.8 V under 81 dB at ss_hot. M4 is 22 fingers of 4 um by 1 um.
+
+**Gate tunnelling of a larger M1.** A 24 um by 0.5 um M1 (12 um2 of thin gate) drew 5.8 pA at ff_hot, and the held output drifted so that settle_tail read 75 uV against 40. The sizing step for M1 now bounds the gate current at ff_hot at 3.5 pA before it looks at the auto-zero margin, and M1 is 10 um by 0.25 um (2.98 pA at ff_hot in the sizing record, settle_tail 28.4 uV at ff_hot in the extracted run). The auto-zero margin then stays at 53.7 degrees in the sizing bench, not 75 (pending under sizing-targets).
+
+**M1 and M2 margins against the x reference.** Repair 2 asks for M1 and M2 each 40 mV out of triode at every corner. The sizing record reads M1 39 mV at ss_cold and M2 37 mV at ss_hot (out 0.4 V). Three attempts are recorded: the step 1 grid over eight M2 sizes (w2 16 to 28 um, l2 0.5 and 0.7 um), of which none keeps both 40 mV and 81 dB at ss_hot; the self-cascode x reference, which rises about 58 mV from -20 to 85 C where M1's saturation voltage needs about 43 mV, so the margin moves from M1 at the cold corner to M2 at the hot one; and the NMOS-cascode booster grid of the sizing record, whose offset moves x, with a column for both margins (best 38 mV). The gain row holds (80.58 dB at ss_hot extracted), and the target stays pending under sizing-targets.
+
+**Bias tree power (design review R13).** The first cut's bias tree drew 21 uA and its boosters 30.6 uW, so two boosters in the window would have taken the channel to 160 to 178 uW. The bias branches are now at a quarter of the 5 uA reference (1.25 to 2.5 uA each), and the booster currents are outputs of the sizing step (30.6 and 24.1 uA at tt). The channel draws 164.5 uW at tt in the channel bench.
 
 **Wide single fingers.** Kit devices drawn as one finger wider than about 10 um carried the wrong current in the sizing benches (a 20 um PMOS gave 7 uA where 10 uA was meant). Every OTA and booster device is fingered at 1 to 4 um a finger, and the bias devices use the same unit fingers.
 
 **Triode references for x and y.** Gate-driven triode devices as the vrefx and vrefy references let x drift to 0.24 V at ss_hot, and the DC gain fell to 63 dB. The references are self-cascodes, which rise with temperature as the input device's saturation voltage does.
 
-**Wider input device against the auto-zero margin.** A wider M1 raised gm/Id but lowered the auto-zero margin, because the loop crossover rose against the pole of the switch resistance and the summing node. The sizing rule asks for gm/Id of 17.5 or more and picks the narrowest M1 that reaches it (8 um).
+**Wider input device against the auto-zero margin.** A wider M1 raised gm/Id but lowered the auto-zero margin, because the loop crossover rose against the pole of the switch resistance and the summing node. The first cut picked the narrowest M1 with gm/Id of 17.5 or more (8 um); M1 is now bounded by its gate current first (see above).
 
 **Column sink ratio.** A 1 um reference against a 16 um single-finger sink gave 5.3 to 7 uA over the corners, through the narrow-width effect. The sink is now 16 fingers of the reference device.
 
@@ -32,17 +50,21 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 ## Figures away from the budgets
 
-**Booster placement.** The boosters sit at 0.13 (NMOS cascode) and 0.20 (PMOS cascode) of their node poles in the OTA sizing record, not at 0.3 to 0.35. Grid points that reach 0.29 to 0.37 lose booster loop margin to 40 to 50 degrees or take the gain at ss_hot under 80.5 dB, because the fold-node pole of a folded-cascode booster within 18 uA lies near its own unity-gain frequency. The boosters stay well above the 36 MHz floor, and the settling rows are met at every corner with them.
+**Auto-zero margin and GBW in the sizing record.** The sizing record's auto-zero loop now runs through the cds cell's hv az gate with its capacitors and the column, as the stab bench has it, and reads 53.7 to 60.2 degrees at the four corners against the stab bench's 52.2 to 59.7 on the extracted cells. The 75 degrees of the reference procedure is not reached within M1's gate current. GBW is 196.9 MHz at tt within the 22 vbpl fingers of M4.
 
-**Auto-zero margin and GBW in the sizing record.** With a 20 kOhm switch into 550 fF the auto-zero margin is about 45.5 degrees, not 75, and it falls as gm1 rises. The az gate of the cds is an hv device of about 8 kOhm, and the stab bench of the sign-off run reads 65 to 72 degrees with it. GBW is 192 MHz at tt within the 25 uA budget of the main branch.
+**Noise.** In the extracted sign-off run the estimate reads 382 to 447 uV against the stretch limit of 350 uV. Most of it is the noise that the release samples on the summing node in unity feedback, which includes the OTA's wideband noise and not only kT/C, and it rose with the booster bandwidth.
 
-**Noise.** In the sign-off run the estimate reads 307 to 389 uV against a budget of 250 uV. Most of it is the noise that the release samples on the summing node in unity feedback (282 to 358 uV), which includes the OTA's wideband noise and not only kT/C.
-
-**Bias current.** The bias tree draws about 21 uA from vdd with the 5 uA reference, against a budget of 15 uA, because the two cascode gates and the two references take 2.5 uA each, as the sizing bench assumed. Power is still 130 uW against 180.
+**M3 at the fast hot low-supply crossing.** At ff, 85 C, vdd 1.14 V the sizing record reads M3 12 mV into triode at out 0.8 V, because y sits at 0.943 V. M3 and M4 share about 35 mV of margin at 1.14 V and out 0.8 V at any corner. The gain holds there (81.7 dB at out 0.8 V in the sizing record).
 
 ## Benches and tools
 
 **Parameter named ln.** A length parameter called ln failed every expression, because ngspice reads ln as the natural logarithm. The parameters have other names.
+
+**False operating points of the extracted OTA in ota_dc.** On the extracted OTA at ss_cold and ff_hot, and later on both views at ff_hot, some output levels of ota_dc read out at a rail or near ground with a gain of -130 to -210 dB. The servo had a genuine solution with out near ground and the input some hundreds of volts below it, and where the solver failed it fell back to a transient operating point, which never charges the servo's 1 F hold capacitor. A servo bounded with tanh, and one without the capacitor, made the solver fail at tt on every level. The servo now stays linear, with two diodes that hold the input between about -1.6 and 2.6 V, which removes the false solution; each level starts afresh from nodesets that include the servo's nodes and out at its level, and an attempt counts only when out lies within 5 mV of the level and the gain is above 40 dB, or the level is tried from four more input starts and fails the run if none reaches it. In the runs of this revision one level at ss_cold needed a second start.
+
+**Sizing open loop at ff_hot.** The sizing record's verification failed at ff_hot with 'magnitude already below 1', because the open-loop bench's servo settled at out 0.003 V for the 0.4 V level. The servo benches now give out a nodeset at its level.
+
+**Wire-estimate capacitors in a cell.** The first-cut OTA cell carried ideal capacitors for its estimated wiring. LVS refuses ideal elements in a schematic, and the extracted view measures the wiring itself, so they were removed.
 
 **Sizing servo on a false operating point.** An integrating servo in the node-pole bench converged with the input at 2e7 V. The sizing benches use finite-gain servos and check that x and y sit on their references before a figure is taken.
 
