@@ -60,7 +60,7 @@ First review
      - serious
      - x and y track the saturation voltages through self-cascode references, and the headroom is
        checked at both slow corners.
-     - ota_gain at every corner on both views and at the crossings: 80.58 dB at ss_hot and 81.43 at
+     - ota_gain at every corner on both views and at the crossings: 80.56 dB at ss_hot and 81.40 at
        ff_hot on the extracted OTA.
    * - R6
      - The sink cascode gate cannot be made from vdd, and the column sits lower than planned.
@@ -121,7 +121,7 @@ Second review
      - serious
      - readout.toml gives both drawn cells their layout, so settle, ota_dc and stab run the extracted
        OTA and capacitor array together at every corner; CI runs it as the schematic view too.
-     - The extracted run: closed_loop_gain 4.0068 to 4.0090, settle_60ns 53.7 uV at worst (ss_hot).
+     - The extracted run: closed_loop_gain 4.0068 to 4.0090, settle_60ns 42.6 uV at worst (ss_hot).
        cds_caps.toml holds the drawn array alone, with its own planted via fault.
    * - C3
      - Settling sampled at 60 ns alone passes an error that crosses zero there and leaves the band
@@ -153,8 +153,8 @@ the case that failed, the fix, and the run that covers it.
        current, holds the fold-node pole at 1.5 times the node pole, the loop margin at 55 degrees,
        ota_gain at 81 dB at ss_hot and the stack's margins in the same trial, and records each
        booster's current.
-     - The sizing record (``make sizing``): 0.303 to 0.345 at the four corners and the fast hot
-       low-supply crossing, fold poles 1.62 to 2.09 times the node pole, loops 57.4 to 67.9 degrees,
+     - The sizing record (``make sizing``): 0.306 to 0.349 at the four corners and the fast hot
+       low-supply crossing, fold poles 1.62 to 2.23 times the node pole, loops 59.3 to 67.9 degrees,
        30.6 and 24.1 uA at tt; every trial is listed. The cells hold the record's choice.
    * - 2
      - ota_gain was met by 0.2 dB at ss_hot, M1 sat 14 mV into triode at out 0.4 V at ff_hot, and
@@ -162,9 +162,10 @@ the case that failed, the fix, and the run that covers it.
        devices.
      - M1 10 by 0.25 um, M2 24 by 0.7 um, M4 1 um long; the booster loads and fold sinks mirror
        from diodes of their own length (vbpl, vbns).
-     - ota_dc: 80.58 to 85.68 dB on the extracted OTA at the four corners; the sizing record reads
-       81.7 dB at the fast hot low-supply crossing. The 81 dB aim is missed at ss_hot on the real
-       bias (80.58), and M1 and M2 reach 39 and 37 mV against 40 (pending under sizing-targets).
+     - ota_dc: 80.56 to 85.58 dB on the extracted OTA at the four corners, 80.56 to 86.91 at the
+       crossings; the sizing record reads 81.6 dB at the fast hot low-supply crossing. The 81 dB aim
+       is missed at ss_hot on the real bias (80.56), and M1 and M2 reach 39 and 37 mV against 40
+       (pending under sizing-targets).
    * - 3
      - The channel bench's photodiode swung the column by 12 to 99 mV at full scale over the corners
        and crossings, because an ideal switch reset it above the transfer barrier.
@@ -179,8 +180,8 @@ the case that failed, the fix, and the run that covers it.
        stab bench has the drawn 8 kOhm hv switch (65 degrees).
      - The sizing target's auto-zero loop runs through the cds cell's az gate with its capacitors
        and the column, as the stab bench does.
-     - Sizing record 53.7 to 60.2 degrees at the four corners against pm_autozero 52.2 to 59.7 in the
-       extracted run: within 1.5 degrees at each corner.
+     - Sizing record 53.8 to 60.2 degrees at the four corners against pm_autozero 52.4 to 59.8 in the
+       extracted run: within 2.1 degrees at each corner.
    * - 5
      - The hv switches and pixel devices see 3.6 V at ff_hot, above the 3.3 V that the kit rates at
        their lengths.
@@ -207,8 +208,9 @@ Second round of the design review
      - serious
      - Fold sinks of 1 um and 0.5 um with short fold cascodes; the fold-node pole is a constraint of
        the sizing step, and the window is checked at ff_hot and ss_cold inside each trial.
-     - The sizing record (fold poles 1.62 to 2.09 times the node pole), pm_boost_ncascode (64.0 to
-       71.5) and pm_boost_pcascode (55.7 to 58.1) on the extracted cells at the four corners.
+     - The sizing record (fold poles 1.62 to 2.23 times the node pole), pm_boost_ncascode (64.3 to
+       71.7) and pm_boost_pcascode (57.4 to 59.6) on the extracted cells at the four corners, and
+       56.1 at the fast cold crossing in the crossing record.
    * - R12
      - Shorter load devices bought 11% of booster bandwidth and cost the gain row (76 to 79.7 dB at
        ss_hot).

@@ -36,8 +36,10 @@ close $handle
 if {$mode eq "crossings"} {
     set title "each block's shortest bench at the crossings of the ranges, extracted view"
     set runs {}
+    # offset is a row over mismatch samples, so it keeps its 30; the others run their nominal case
     foreach bench {pixel ota_dc settle stab startup offset channel} {
-        lappend runs [list $bench $bench [list --corner [join [dict keys $crossings] ,] --samples 0]]
+        set samples [expr {$bench eq "offset" ? 30 : 0}]
+        lappend runs [list $bench $bench [list --corner [join [dict keys $crossings] ,] --samples $samples]]
     }
 } else {
     set title "30 fixed-seed mismatch samples, extracted view"
@@ -65,17 +67,28 @@ foreach run $runs {
     puts $out "\n## $name\n"
     set status [catch {exec $signoff sim $config {*}$benches {*}$options \
         --out [file join $build $name] -j 4 2>@1} log]
-    if {$status} {
-        incr failures
-        puts $out "    the run ended with an error"
-    }
+    set missed 0
+    set excused 0
     foreach line [split $log \n] {
-        if {[regexp {^(row |\S+ (x_|tt|ss_|ff_)|SIGNOFF)} $line]} {
+        # signoff sim says 'on the schematic' of every row outside a sign-off; its last line names
+        # the cells that stayed schematic, and ota and cds_caps are not among them
+        if {[regexp {^(row |\S+ (x_|tt|ss_|ff_)|SIGNOFF|Not a sign-off)} $line]} {
             puts $out "    $line"
         }
-        if {[regexp {^row .*(missed|not measured)} $line]} {
-            incr failures
+        if {[regexp {^row (\S+), (missed|not measured)} $line -> row]} {
+            if {$row eq "power" && $mode eq "crossings"} {
+                # the specification states power at 1.2 V, 3.3 V and 27 C only
+                incr excused
+                puts $out "    (power is specified at tt only, so its crossing values are recorded and not judged)"
+            } else {
+                incr missed
+            }
         }
+    }
+    incr failures $missed
+    if {$status && $missed == 0 && $excused == 0} {
+        incr failures
+        puts $out "    the run ended with an error"
     }
     flush $out
 }

@@ -1,17 +1,7 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [info script]] .. .. benches loopgain.tcl]
 
-set passed 0
-set failed 0
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 proc fails {script} {
     expr {[catch {uplevel 1 $script}] == 1}
 }
@@ -126,5 +116,4 @@ set empty [file join $folder empty.txt]
 close [open $empty w]
 check "empty output fails" [fails {loopgain::read_wrdata $empty 3}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -3,17 +3,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. benches stab.tcl]
 set cases [file join $here .. cases]
 
-set passed 0
-set failed 0
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 proc error_of {script} {
     if {[catch {uplevel 1 $script} message]} {
         return $message
@@ -44,5 +34,4 @@ check "break moves the gate" {[string match "*X1 out gn_load x*" [break_at $draw
 check "unknown view" {[string match "*view must be*" [error_of {ota_text [netlist stab_ota_extracted] layout}]]}
 check "no .ends" {[string match "*no .ends*" [error_of {ota_text ".subckt ota in out\nxm1 a b c d sg13_lv_nmos" schematic}]]}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

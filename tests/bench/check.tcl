@@ -1,0 +1,17 @@
+# the counting check of the bench tests
+set passed 0
+set failed 0
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+    } else {
+        incr failed
+        puts "FAIL $name"
+    }
+}
+proc finish {} {
+    global passed failed
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
+}

@@ -22,15 +22,17 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Shifter glitch at power-up.** The channel bench's supplies ramp from zero, and with vpix up before vdd the level shifters passed a glitch onto tx while their inputs had no supply, which put charge into the diode before the first row. vpix now ramps after vdd.
 
-**Booster placement and the fold node (design review R11, R12).** The first sizing record put boost_ncascode at 0.13 and boost_pcascode at 0.19 to 0.21 of their loaded node poles. Its trials at 0.29 to 0.37 kept only 40 to 52 degrees in the booster loop, because a 2 um fold device put the booster's fold-node pole near the node pole, and shorter load devices bought 11% of bandwidth while the gain fell to 76 to 79.7 dB at ss_hot. Both boosters were redesigned: the fold sinks are 1 um (NMOS side) and 0.5 um (PMOS side), the fold cascodes 0.3 and 0.2 um, and the bandwidth comes from input-pair current (18 vbp fingers, 22.5 uA, in the NMOS-cascode booster). The sizing step checks the ratio at ff_hot and ss_cold, the fold pole and the gain inside the same trial. In the sizing record both boosters sit at 0.303 to 0.345 of their loaded node poles at the four corners and the fast hot low-supply crossing, fold poles at 1.62 to 2.09 times them, with 57.4 to 67.9 degrees in their loops.
+**Booster placement and the fold node (design review R11, R12).** The first sizing record put boost_ncascode at 0.13 and boost_pcascode at 0.19 to 0.21 of their loaded node poles. Its trials at 0.29 to 0.37 kept only 40 to 52 degrees in the booster loop, because a 2 um fold device put the booster's fold-node pole near the node pole, and shorter load devices bought 11% of bandwidth while the gain fell to 76 to 79.7 dB at ss_hot. Both boosters were redesigned: the fold sinks are 1 um (NMOS side) and 0.5 um (PMOS side), the fold cascodes 0.3 and 0.2 um, and the bandwidth comes from input-pair current (18 vbp fingers, 22.5 uA, in the NMOS-cascode booster). The sizing step checks the ratio at ff_hot and ss_cold, the fold pole and the gain inside the same trial. In the sizing record both boosters sit at 0.306 to 0.349 of their loaded node poles at the four corners and the fast hot low-supply crossing, fold poles at 1.62 to 2.23 times them, with 59.3 to 67.9 degrees in their loops.
+
+**PMOS-cascode booster loop at the fast cold crossing.** With a 0.2 um fold cascode, pm_boost_pcascode read 54.4 degrees at ff, -20 C, 1.26 V, 3.6 V on the extracted OTA in the first crossing run (55.7 at ss_cold), about 4 degrees under the schematic. Moving the booster rows of the layout beside the rows of the nodes they sense cut the wiring on y only from 29.9 to 28.9 fF. Among the sizing grid's points inside the window, the widest worst-case loop margin was 57.7 against the chosen 57.4 degrees. A 0.16 um fold cascode raises the fold-node pole and the margin by about 2 degrees while the ratio at ss_cold stays at 0.349, so the grid gained that length and the step now picks the widest worst-case margin inside the window rather than the lowest supply (both choose the same NMOS-cascode booster). The crossing record reads 56.1 degrees there now.
 
 **Booster mirrors across lengths (repair 2).** boost_ncascode's 2 um load took its gate from vbp, made by 0.5 um devices, so its current was no copy over the corners. Each booster current is now mirrored from a diode of its own length: the NMOS-cascode booster's 1 um load from vbpl, its 1 um fold sink from vbns, and the main branch's 1 um M4 from vbpl as well.
 
 **M4 at 1 um.** With a 0.5 um M4 the PMOS side's output resistance held the gain at out 0.8 V under 81 dB at ss_hot. M4 is 22 fingers of 4 um by 1 um.
 
-**Gate tunnelling of a larger M1.** A 24 um by 0.5 um M1 (12 um2 of thin gate) drew 5.8 pA at ff_hot, and the held output drifted so that settle_tail read 75 uV against 40. The sizing step for M1 now bounds the gate current at ff_hot at 3.5 pA before it looks at the auto-zero margin, and M1 is 10 um by 0.25 um (2.98 pA at ff_hot in the sizing record, settle_tail 28.4 uV at ff_hot in the extracted run). The auto-zero margin then stays at 53.7 degrees in the sizing bench, not 75 (pending under sizing-targets).
+**Gate tunnelling of a larger M1.** A 24 um by 0.5 um M1 (12 um2 of thin gate) drew 5.8 pA at ff_hot, and the held output drifted so that settle_tail read 75 uV against 40. The sizing step for M1 now bounds the gate current at ff_hot at 3.5 pA before it looks at the auto-zero margin, and M1 is 10 um by 0.25 um (2.97 pA at ff_hot in the sizing record, settle_tail 28.7 uV at ff_hot in the extracted run). The auto-zero margin then stays at 53.8 degrees in the sizing bench, not 75 (pending under sizing-targets).
 
-**M1 and M2 margins against the x reference.** Repair 2 asks for M1 and M2 each 40 mV out of triode at every corner. The sizing record reads M1 39 mV at ss_cold and M2 37 mV at ss_hot (out 0.4 V). Three attempts are recorded: the step 1 grid over eight M2 sizes (w2 16 to 28 um, l2 0.5 and 0.7 um), of which none keeps both 40 mV and 81 dB at ss_hot; the self-cascode x reference, which rises about 58 mV from -20 to 85 C where M1's saturation voltage needs about 43 mV, so the margin moves from M1 at the cold corner to M2 at the hot one; and the NMOS-cascode booster grid of the sizing record, whose offset moves x, with a column for both margins (best 38 mV). The gain row holds (80.58 dB at ss_hot extracted), and the target stays pending under sizing-targets.
+**M1 and M2 margins against the x reference.** Repair 2 asks for M1 and M2 each 40 mV out of triode at every corner. The sizing record reads M1 39 mV at ss_cold and M2 37 mV at ss_hot (out 0.4 V). Three attempts are recorded: the step 1 grid over eight M2 sizes (w2 16 to 28 um, l2 0.5 and 0.7 um), of which none keeps both 40 mV and 81 dB at ss_hot; the self-cascode x reference, which rises about 58 mV from -20 to 85 C where M1's saturation voltage needs about 43 mV, so the margin moves from M1 at the cold corner to M2 at the hot one; and the NMOS-cascode booster grid of the sizing record, whose offset moves x, with a column for both margins (best 38 mV). The gain row holds (80.56 dB at ss_hot extracted), and the target stays pending under sizing-targets.
 
 **Bias tree power (design review R13).** The first cut's bias tree drew 21 uA and its boosters 30.6 uW, so two boosters in the window would have taken the channel to 160 to 178 uW. The bias branches are now at a quarter of the 5 uA reference (1.25 to 2.5 uA each), and the booster currents are outputs of the sizing step (30.6 and 24.1 uA at tt). The channel draws 164.5 uW at tt in the channel bench.
 
@@ -50,11 +52,11 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 ## Figures away from the budgets
 
-**Auto-zero margin and GBW in the sizing record.** The sizing record's auto-zero loop now runs through the cds cell's hv az gate with its capacitors and the column, as the stab bench has it, and reads 53.7 to 60.2 degrees at the four corners against the stab bench's 52.2 to 59.7 on the extracted cells. The 75 degrees of the reference procedure is not reached within M1's gate current. GBW is 196.9 MHz at tt within the 22 vbpl fingers of M4.
+**Auto-zero margin and GBW in the sizing record.** The sizing record's auto-zero loop now runs through the cds cell's hv az gate with its capacitors and the column, as the stab bench has it, and reads 53.8 to 60.2 degrees at the four corners against the stab bench's 52.4 to 59.8 on the extracted cells. The 75 degrees of the reference procedure is not reached within M1's gate current: the first cut's narrowest M1 with gm/Id of 17.5 read 45.5 degrees through a 20 kOhm switch, the step 2 grid of ten M1 sizes through the real switch reads 48.5 to 64.0 degrees, and every size above 54 degrees either draws 5.2 pA at ff_hot (0.4 um long, where a 24 um M1 already failed settle_tail, above) or holds the gain at ss_hot under 81 dB (6 and 8 um at 0.25 um). GBW is 197.1 MHz at tt within the 22 vbpl fingers of M4; the step 3 grid over 18 to 24 fingers reaches 200 MHz only beyond the main branch's budget, and the first cut read 192 MHz.
 
-**Noise.** In the extracted sign-off run the estimate reads 382 to 447 uV against the stretch limit of 350 uV. Most of it is the noise that the release samples on the summing node in unity feedback, which includes the OTA's wideband noise and not only kT/C, and it rose with the booster bandwidth.
+**Noise.** In the extracted sign-off run the estimate reads 380 to 445 uV against the stretch limit of 350 uV. Most of it is the noise that the release samples on the summing node in unity feedback, which includes the OTA's wideband noise and not only kT/C, and it rose with the booster bandwidth.
 
-**M3 at the fast hot low-supply crossing.** At ff, 85 C, vdd 1.14 V the sizing record reads M3 12 mV into triode at out 0.8 V, because y sits at 0.943 V. M3 and M4 share about 35 mV of margin at 1.14 V and out 0.8 V at any corner. The gain holds there (81.7 dB at out 0.8 V in the sizing record).
+**M3 at the fast hot low-supply crossing.** At ff, 85 C, vdd 1.14 V the sizing record reads M3 11 mV into triode at out 0.8 V, because y sits at 0.944 V. M3 and M4 share about 35 mV of margin at 1.14 V and out 0.8 V at any corner. The gain holds there (81.6 dB at out 0.8 V in the sizing record, 80.9 dB in ota_dc on the extracted OTA in the crossing record).
 
 ## Benches and tools
 

@@ -15,62 +15,70 @@
     pixel x_ff_hot_vdd_low: colreset=1.096..1.1273, colsignal=1.0303..1.1199, coltx=1.2765, isink=8.4228e-06, ivpix=-9.7328e-06, ibias=1.3098e-06, iinlevel=0.55697, vbclevel=0.7718, pdempty=1.1305, pdfull=1.0872, dark_first_mv=2.083, full_mv=97.006, dark_after_mv=2.116, dark_last_mv=1.201, lag_mv=0.033, col_reset_v=1.1273, tx_kick_mv=149.21, pd_empty_v=1.1305, pd_full_v=1.0872, sink_ua=8.4228, vpix_ua=9.7328, sink_bias_vpix_ua=1.3098, iin_v=0.55697, vbc_v=0.7718
     pixel x_ss_hot_bcs: colreset=0.88744..0.90424, colsignal=0.80937..0.90147, coltx=1.0436, isink=8.3353e-06, ivpix=-9.636e-06, ibias=1.2999e-06, iinlevel=0.65094, vbclevel=0.87476, pdempty=1.13, pdfull=1.0865, dark_first_mv=1.9657, full_mv=94.872, dark_after_mv=2.0117, dark_last_mv=1.1263, lag_mv=0.046, col_reset_v=0.90424, tx_kick_mv=139.35, pd_empty_v=1.13, pd_full_v=1.0865, sink_ua=8.3353, vpix_ua=9.6359, sink_bias_vpix_ua=1.2999, iin_v=0.65094, vbc_v=0.87476
     row pixel_lag, met on the schematic: 0.046 mV (at least -0.5, at most 0.5) at x_ss_hot_bcs; 4 values from -0.002 to 0.046
+    Not a sign-off. Schematic of sink_bias, column_sink, level_shifter; runs in build/record/crossings/pixel/spec
 
 ## ota_dc
 
-    ota_dc x_ss_cold_vpix_high: gain_db=85.681, boostn_headroom_mv=569.8, boostp_headroom_mv=466.3
-    ota_dc x_ff_cold: gain_db=86.95, boostn_headroom_mv=779.38, boostp_headroom_mv=631.98
-    ota_dc x_ff_hot_vdd_low: gain_db=80.927, boostn_headroom_mv=606.09, boostp_headroom_mv=440.89
-    ota_dc x_ss_hot_bcs: gain_db=80.583, boostn_headroom_mv=519.08, boostp_headroom_mv=402.75
-    row ota_gain, met on the schematic: 80.5831 dB (at least 80) at x_ss_hot_bcs; 4 values from 80.583 to 86.95
+    ota_dc x_ss_cold_vpix_high: gain_db=85.577, boostn_headroom_mv=569.78, boostp_headroom_mv=466.08
+    ota_dc x_ff_cold: gain_db=86.914, boostn_headroom_mv=779.39, boostp_headroom_mv=630.98
+    ota_dc x_ff_hot_vdd_low: gain_db=80.895, boostn_headroom_mv=606.11, boostp_headroom_mv=435.33
+    ota_dc x_ss_hot_bcs: gain_db=80.557, boostn_headroom_mv=519.08, boostp_headroom_mv=401.96
+    row ota_gain, met on the schematic: 80.5566 dB (at least 80) at x_ss_hot_bcs; 4 values from 80.557 to 86.914
+    Not a sign-off. Schematic of bias, boost_ncascode, boost_pcascode; runs in build/record/crossings/ota_dc/spec
 
 ## settle
 
-    settle x_ss_cold_vpix_high: before=0.40018, colbefore=1, after=0.80094, colafter=0.9, err60=1.7833e-05, tail=4.8468e-06, err60_uv=17.833, tail_uv=4.8468, gain=4.0076, swing_mv=400.76
-    settle x_ff_cold: before=0.40021, colbefore=1, after=0.8012, colafter=0.9, err60=3.0633e-05, tail=2.9961e-05, err60_uv=30.633, tail_uv=29.961, gain=4.0099, swing_mv=400.99
-    settle x_ff_hot_vdd_low: before=0.39993, colbefore=1, after=0.80082, colafter=0.9, err60=3.1373e-05, tail=2.7915e-05, err60_uv=31.373, tail_uv=27.915, gain=4.0089, swing_mv=400.89
-    settle x_ss_hot_bcs: before=0.4, colbefore=1, after=0.80087, colafter=0.9, err60=7.2433e-05, tail=4.0735e-06, err60_uv=72.433, tail_uv=4.0735, gain=4.0087, swing_mv=400.87
-    row settle_60ns, met on the schematic: 72.4327 uV (at most 200) at x_ss_hot_bcs; 4 values from 17.833 to 72.433
-    row settle_tail, met on the schematic: 29.9612 uV (at most 40) at x_ff_cold; 4 values from 4.0735 to 29.961
+    settle x_ss_cold_vpix_high: before=0.40018, colbefore=1, after=0.80094, colafter=0.9, err60=6.0584e-06, tail=4.875e-06, err60_uv=6.0584, tail_uv=4.875, gain=4.0076, swing_mv=400.76
+    settle x_ff_cold: before=0.40021, colbefore=1, after=0.8012, colafter=0.9, err60=3.1081e-05, tail=2.9976e-05, err60_uv=31.081, tail_uv=29.976, gain=4.0099, swing_mv=400.99
+    settle x_ff_hot_vdd_low: before=0.39993, colbefore=1, after=0.80082, colafter=0.9, err60=2.8279e-05, tail=2.82e-05, err60_uv=28.279, tail_uv=28.2, gain=4.0089, swing_mv=400.89
+    settle x_ss_hot_bcs: before=0.4, colbefore=1, after=0.80087, colafter=0.9, err60=6.1786e-05, tail=4.097e-06, err60_uv=61.786, tail_uv=4.097, gain=4.0087, swing_mv=400.87
+    row settle_60ns, met on the schematic: 61.786 uV (at most 200) at x_ss_hot_bcs; 4 values from 6.0584 to 61.786
+    row settle_tail, met on the schematic: 29.976 uV (at most 40) at x_ff_cold; 4 values from 4.097 to 29.976
     row closed_loop_gain, met on the schematic: 4.00987 (at least 3.96, at most 4.04) at x_ff_cold; 4 values from 4.0076 to 4.0099
+    Not a sign-off. Schematic of bias, lv_inv, lv_delay, lv_nand2, level_shifter and 2 more; runs in build/record/crossings/settle/spec
 
 ## stab
 
-    the run ended with an error
-    stab x_ss_cold_vpix_high: crossing_main_mhz=35.13, pm_main_deg=94.14, crossing_az_mhz=135.16, pm_az_deg=55.65, crossing_boostn_mhz=112.07, pm_boostn_deg=64.04, crossing_boostp_mhz=132.41, pm_boostp_deg=55.69
-    stab x_ff_cold: crossing_main_mhz=37.08, pm_main_deg=91.91, crossing_az_mhz=160.03, pm_az_deg=50.45, crossing_boostn_mhz=115.1, pm_boostn_deg=64.66, crossing_boostp_mhz=141.97, pm_boostp_deg=54.42
-    stab x_ff_hot_vdd_low: crossing_main_mhz=28.96, pm_main_deg=90.29, crossing_az_mhz=96.22, pm_az_deg=56.89, crossing_boostn_mhz=82.52, pm_boostn_deg=71.65, crossing_boostp_mhz=103.45, pm_boostp_deg=57.77
-    stab x_ss_hot_bcs: crossing_main_mhz=28.03, pm_main_deg=90.67, crossing_az_mhz=105.31, pm_az_deg=48.12, crossing_boostn_mhz=82.15, pm_boostn_deg=70.63, crossing_boostp_mhz=100.68, pm_boostp_deg=58.21
-    row pm_main, met on the schematic: 90.29 deg (at least 60) at x_ff_hot_vdd_low; 4 values from 90.29 to 94.14
-    row pm_autozero, met on the schematic: 48.12 deg (at least 45) at x_ss_hot_bcs; 4 values from 48.12 to 56.89
-    row pm_boost_ncascode, met on the schematic: 64.04 deg (at least 55) at x_ss_cold_vpix_high; 4 values from 64.04 to 71.65
-    row pm_boost_pcascode, missed on the schematic: 54.42 deg (at least 55) at x_ff_cold; 4 values from 54.42 to 58.21, 1 outside
+    stab x_ss_cold_vpix_high: crossing_main_mhz=35.15, pm_main_deg=94.12, crossing_az_mhz=135.15, pm_az_deg=55.8, crossing_boostn_mhz=112.19, pm_boostn_deg=64.3, crossing_boostp_mhz=134.77, pm_boostp_deg=57.43
+    stab x_ff_cold: crossing_main_mhz=37.06, pm_main_deg=91.91, crossing_az_mhz=159.94, pm_az_deg=50.65, crossing_boostn_mhz=115.17, pm_boostn_deg=64.92, crossing_boostp_mhz=144.34, pm_boostp_deg=56.07
+    stab x_ff_hot_vdd_low: crossing_main_mhz=28.95, pm_main_deg=90.29, crossing_az_mhz=96.14, pm_az_deg=56.95, crossing_boostn_mhz=82.57, pm_boostn_deg=71.87, crossing_boostp_mhz=104.64, pm_boostp_deg=59.17
+    stab x_ss_hot_bcs: crossing_main_mhz=28.04, pm_main_deg=90.66, crossing_az_mhz=105.33, pm_az_deg=48.2, crossing_boostn_mhz=82.23, pm_boostn_deg=70.87, crossing_boostp_mhz=102.29, pm_boostp_deg=59.67
+    row pm_main, met on the schematic: 90.29 deg (at least 60) at x_ff_hot_vdd_low; 4 values from 90.29 to 94.12
+    row pm_autozero, met on the schematic: 48.2 deg (at least 45) at x_ss_hot_bcs; 4 values from 48.2 to 56.95
+    row pm_boost_ncascode, met on the schematic: 64.3 deg (at least 55) at x_ss_cold_vpix_high; 4 values from 64.3 to 71.87
+    row pm_boost_pcascode, met on the schematic: 56.07 deg (at least 55) at x_ff_cold; 4 values from 56.07 to 59.67
+    Not a sign-off. Schematic of lv_inv, lv_nand2, lv_nor3, lv_delay, tgate and 5 more; runs in build/record/crossings/stab/spec
 
 ## startup
 
-    startup x_ss_cold_vpix_high: t90=9e-07, tready=1.0169e-06, ready_us=0.11693
-    startup x_ff_cold: t90=9e-07, tready=1.0113e-06, ready_us=0.1113
-    startup x_ff_hot_vdd_low: t90=9e-07, tready=1.0344e-06, ready_us=0.13436
-    startup x_ss_hot_bcs: t90=9e-07, tready=1.0392e-06, ready_us=0.1392
-    row startup, met on the schematic: 0.139196 us (at most 5) at x_ss_hot_bcs; 4 values from 0.1113 to 0.1392
+    startup x_ss_cold_vpix_high: t90=9e-07, tready=1.0166e-06, ready_us=0.11659
+    startup x_ff_cold: t90=9e-07, tready=1.0111e-06, ready_us=0.11108
+    startup x_ff_hot_vdd_low: t90=9e-07, tready=1.0339e-06, ready_us=0.13391
+    startup x_ss_hot_bcs: t90=9e-07, tready=1.0387e-06, ready_us=0.13873
+    row startup, met on the schematic: 0.138732 us (at most 5) at x_ss_hot_bcs; 4 values from 0.11108 to 0.13873
+    Not a sign-off. Schematic of bias, lv_inv, lv_delay, lv_nand2, level_shifter and 2 more; runs in build/record/crossings/startup/spec
 
 ## offset
 
-    offset x_ss_cold_vpix_high: held_v=0.40013, vref_v=0.4, offset_mv=0.031675
-    offset x_ff_cold: held_v=0.39977, vref_v=0.4, offset_mv=-0.058575
-    offset x_ff_hot_vdd_low: held_v=0.3995, vref_v=0.4, offset_mv=-0.12492
-    offset x_ss_hot_bcs: held_v=0.39988, vref_v=0.4, offset_mv=-0.030525
+    offset x_ss_cold_vpix_high mismatch: held_v=0.39934..0.40088(sigma 0.00035), vref_v=0.4, offset_mv=-0.16462..0.21932(sigma 0.0875)
+    offset x_ff_cold mismatch: held_v=0.39862..0.40086(sigma 0.000496), vref_v=0.4, offset_mv=-0.3446..0.21585(sigma 0.124)
+    offset x_ff_hot_vdd_low mismatch: held_v=0.39856..0.40047(sigma 0.000424), vref_v=0.4, offset_mv=-0.3611..0.11647(sigma 0.106)
+    offset x_ss_hot_bcs mismatch: held_v=0.39906..0.40068(sigma 0.000362), vref_v=0.4, offset_mv=-0.2341..0.1694(sigma 0.0904)
+    row offset, met on the schematic: -0.4539622 mV (at least -1.5, at most 1.5) at x_ff_hot_vdd_low, 3sigma of 30 samples; 8 values from -0.45396 to 0.30361
+    row offset_extremes, met on the schematic: -0.4539622 mV (at least -1.5, at most 1.5) at x_ff_hot_vdd_low, 3sigma of 30 samples; 8 values from -0.45396 to 0.30361
+    Not a sign-off. Schematic of bias, lv_inv, lv_delay, lv_nand2, level_shifter and 2 more; runs in build/record/crossings/offset/spec
 
 ## channel
 
-    the run ended with an error
-    channel x_ss_cold_vpix_high: trel=2.0405e-06..4.6405e-06, thold=2.8007e-06..5.4004e-06, ttx=2.5006e-06..5.1005e-06, colrel=1.3419..1.3942, colhold=1.2394..1.3926, heldv=0.40632..0.81124, vrefv=0.4, heldedge=0.40634..0.81123, e_vdd=-3.8853e-10, e_vpix=-4.2387e-11, dark_mv=1.553, half_mv=51.183, full_mv=102.57, err_mv=0.27768, power_uw=152.7, recover_ns=206.97
-    channel x_ff_cold: trel=2.0405e-06..4.6406e-06, thold=2.8005e-06..5.4005e-06, ttx=2.5006e-06..5.1005e-06, colrel=1.6267..1.6801, colhold=1.5231..1.6791, heldv=0.40646..0.81858, vrefv=0.4, heldedge=0.40692..0.81864, e_vdd=-4.3061e-10, e_vpix=-4.8655e-11, dark_mv=0.935, half_mv=50.988, full_mv=103.61, err_mv=1.0305, power_uw=184.03, recover_ns=182
-    channel x_ff_hot_vdd_low: trel=2.0405e-06..4.6407e-06, thold=2.8005e-06..5.4006e-06, ttx=2.5007e-06..5.1005e-06, colrel=1.077..1.0972, colhold=0.97805..1.0886, heldv=0.40783..0.79652, vrefv=0.4, heldedge=0.40826..0.79657, e_vdd=-4.216e-10, e_vpix=-4.5828e-11, dark_mv=2.099, half_mv=48.476, full_mv=98.97, err_mv=0.1591, power_uw=158.49, recover_ns=234.53
-    channel x_ss_hot_bcs: trel=2.0405e-06..4.6405e-06, thold=2.8005e-06..5.4007e-06, ttx=2.5005e-06..5.1007e-06, colrel=0.87705..0.89103, colhold=0.78312..0.87509, heldv=0.4077..0.78697, vrefv=0.4, heldedge=0.40781..0.78698, e_vdd=-3.9661e-10, e_vpix=-4.2057e-11, dark_mv=1.9651, half_mv=47.755, full_mv=96.549, err_mv=0.194, power_uw=148.28, recover_ns=244.61
-    row function_typical, met on the schematic: 1.03048 mV (at most 2) at x_ff_cold; 4 values from 0.1591 to 1.0305
-    row function, met on the schematic: 1.03048 mV (at most 2) at x_ff_cold; 4 values from 0.1591 to 1.0305
-    row power, missed on the schematic: 184.031 uW (at most 180) at x_ff_cold; 4 values from 148.28 to 184.03, 1 outside
-    row transfer_recovery, met on the schematic: 244.609 ns (at most 300) at x_ss_hot_bcs; 4 values from 182 to 244.61
+    channel x_ss_cold_vpix_high: trel=2.0406e-06..4.6404e-06, thold=2.8005e-06..5.4005e-06, ttx=2.5006e-06..5.1005e-06, colrel=1.3417..1.394, colhold=1.2391..1.3924, heldv=0.4063..0.81124, vrefv=0.4, heldedge=0.40633..0.81122, e_vdd=-3.8856e-10, e_vpix=-4.2387e-11, dark_mv=1.552, half_mv=51.19, full_mv=102.57, err_mv=0.2747, power_uw=152.71, recover_ns=218.4
+    channel x_ff_cold: trel=2.0404e-06..4.6405e-06, thold=2.8006e-06..5.4005e-06, ttx=2.5006e-06..5.1006e-06, colrel=1.6267..1.6801, colhold=1.5231..1.6791, heldv=0.40644..0.81859, vrefv=0.4, heldedge=0.4069..0.81865, e_vdd=-4.3059e-10, e_vpix=-4.8655e-11, dark_mv=0.929, half_mv=51, full_mv=103.64, err_mv=1.0113, power_uw=184.02, recover_ns=196.32
+    channel x_ff_hot_vdd_low: trel=2.0405e-06..4.6405e-06, thold=2.8004e-06..5.4004e-06, ttx=2.5006e-06..5.1005e-06, colrel=1.077..1.0973, colhold=0.97807..1.0886, heldv=0.40781..0.79646, vrefv=0.4, heldedge=0.40825..0.79652, e_vdd=-4.2157e-10, e_vpix=-4.5828e-11, dark_mv=2.093, half_mv=48.477, full_mv=98.959, err_mv=0.15552, power_uw=158.48, recover_ns=246.03
+    channel x_ss_hot_bcs: trel=2.0405e-06..4.6406e-06, thold=2.8005e-06..5.4006e-06, ttx=2.5005e-06..5.1007e-06, colrel=0.87709..0.89105, colhold=0.78312..0.87513, heldv=0.40765..0.78693, vrefv=0.4, heldedge=0.40777..0.78694, e_vdd=-3.9661e-10, e_vpix=-4.2057e-11, dark_mv=1.9556, half_mv=47.753, full_mv=96.542, err_mv=0.19143, power_uw=148.28, recover_ns=253.31
+    row function_typical, met on the schematic: 1.0113 mV (at most 2) at x_ff_cold; 4 values from 0.15552 to 1.0113
+    row function, met on the schematic: 1.0113 mV (at most 2) at x_ff_cold; 4 values from 0.15552 to 1.0113
+    row power, missed on the schematic: 184.024 uW (at most 180) at x_ff_cold; 4 values from 148.28 to 184.02, 1 outside
+    (power is specified at tt only, so its crossing values are recorded and not judged)
+    row transfer_recovery, met on the schematic: 253.308 ns (at most 300) at x_ss_hot_bcs; 4 values from 196.32 to 253.31
+    Not a sign-off. Schematic of column_sink, bias, level_shifter, lv_inv, lv_delay and 3 more; runs in build/record/crossings/channel/spec
 
-4 failed runs or missed rows
+0 failed runs or missed rows
