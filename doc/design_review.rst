@@ -44,8 +44,8 @@ First review
      - Each booster's unity-gain frequency is a sizing target, with its loop margin a constraint.
      - pm_boost_ncascode and pm_boost_pcascode at every corner, both met on both views. The planted
        fault ``booster_at_node_pole`` draws the NMOS-cascode booster's fold cascode 2 um long, in
-       the cell and in the layout script's table, and is caught by pm_boost_ncascode (42.2 to 50.1
-       degrees in the extracted run).
+       the cell and in the layout script's table, and is caught by pm_boost_ncascode (42.6 to 50.4
+       degrees in the extracted run, 38.2 to 47.9 in the schematic run).
    * - R4
      - Sizing M1 for the stated margins pulls P_X down onto the booster window.
      - serious

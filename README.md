@@ -108,8 +108,10 @@ signoff/pending the run ends with SIGNOFF OPEN.
 | `make crossings` | each block's shortest bench at the four crossings, recorded in record/crossings.md |
 | `make mismatch` | the mismatch samples, recorded in record/mismatch.md |
 
-One bench at one corner runs with `signoff sim signoff/readout.toml BENCH --corner tt`. The whole
-sign-off run took about 1.5 minutes on 8 cores, and `.ci/run` about 2 minutes with its installs.
+One bench at one corner runs with `signoff sim signoff/readout.toml BENCH --corner tt`. On a clean
+clone with 8 cores, `.ci/run` took 11.6 minutes with its installs, most of it in the two readout
+runs with their mismatch samples. `make crossings` took 9.3 minutes and `make mismatch` 12.1 minutes
+on 4 cores each.
 
 ## Contents
 

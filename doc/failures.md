@@ -62,7 +62,7 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Parameter named ln.** A length parameter called ln failed every expression, because ngspice reads ln as the natural logarithm. The parameters have other names.
 
-**False operating points of the extracted OTA in ota_dc.** On the extracted OTA at ss_cold and ff_hot, and later on both views at ff_hot, some output levels of ota_dc read out at a rail or near ground with a gain of -130 to -210 dB. The servo had a genuine solution with out near ground and the input some hundreds of volts below it, and where the solver failed it fell back to a transient operating point, which never charges the servo's 1 F hold capacitor. A servo bounded with tanh, and one without the capacitor, made the solver fail at tt on every level. The servo now stays linear, with two diodes that hold the input between about -1.6 and 2.6 V, which removes the false solution; each level starts afresh from nodesets that include the servo's nodes and out at its level, and an attempt counts only when out lies within 5 mV of the level and the gain is above 40 dB, or the level is tried from four more input starts and fails the run if none reaches it. In the runs of this revision one level at ss_cold needed a second start.
+**False operating points of the extracted OTA in ota_dc.** On the extracted OTA at ss_cold and ff_hot, and later on both views at ff_hot, some output levels of ota_dc read out at a rail or near ground with a gain of -130 to -210 dB. The servo had a genuine solution with out near ground and the input some hundreds of volts below it, and where the solver failed it fell back to a transient operating point, which never charges the servo's 1 F hold capacitor. A servo bounded with tanh, and one without the capacitor, made the solver fail at tt on every level. The servo now stays linear, with two diodes that hold the input between about -1.6 and 2.6 V, which removes the false solution; each level starts afresh from nodesets that include the servo's nodes and out at its level, and an attempt counts only when out lies within 5 mV of the level and the gain is above 40 dB, or the level is tried from four more input starts and fails the run if none reaches it. In the sign-off runs of this revision four levels needed a second start (at ss_cold on both drawn-OTA configurations, and in two of the mismatch samples at tt), each time because the small-signal run found a false point where the operating point had found the working one.
 
 **Sizing open loop at ff_hot.** The sizing record's verification failed at ff_hot with 'magnitude already below 1', because the open-loop bench's servo settled at out 0.003 V for the 0.4 V level. The servo benches now give out a nodeset at its level.
 
