@@ -14,27 +14,31 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **PMOS-cascode booster loop margin in the first cut.** The loop margin of boost_pcascode read 53.9 to 54.5 degrees in the stab bench at ss_cold and tt, where the cascode node carries the real cds load, against 61 degrees in the sizing bench, and the first cut's cell left the sizing record's choice to get it back. The booster was redesigned with the window below; its sizing step now checks the loop margin at tt, ff_hot and ss_cold, and the cells hold what the record chooses (`make sizing`, sizing record, 'holds the choice').
 
-**Photodiode model lag.** A bench capacitor as the photodiode shares its charge with the floating diffusion instead of emptying into it, so each read left the diode below its empty level and the dark read of the next row swung the column by 46 to 73 mV in the pixel block bench at the four corners. Two complete-transfer models were tried and dropped: a bench well behind a one-way switch lagged over several rows, and a reset through a copy of the transfer gate took charge from the transfer gate's own edge. The first cut then reset the diode to the floating diffusion with an ideal bench switch, which left the diode above the transfer barrier, so the first 1.5 to 1.7 fC of a read never transferred. The full-scale swing moved from 27 to 99 mV over the corners and read 12 mV at ff, -20 C, 1.26 V, where the channel bench failed its own swing check. A diode that cannot rise above 1.2 V would be a clamp, and would drain the floating diffusion through the open gate (design review R14).
+**Photodiode model lag.** A bench capacitor as the photodiode shares its charge with the floating diffusion instead of emptying into it, so each read left the diode below its empty level and the dark read of the next row swung the column by 46 to 73 mV in the pixel block bench at the four corners. Two complete-transfer models were tried and dropped: a bench well behind a one-way switch lagged over several rows, and a reset through a copy of the transfer gate took charge from the transfer gate's own edge. The first cut then reset the diode to the floating diffusion with an ideal bench switch, which left the diode above the transfer barrier, so the first 1.5 to 1.7 fC of a read never transferred. The full-scale swing moved from 27 to 99 mV over the corners and read 12 mV at ff, -20 C, 1.26 V, where the channel bench failed its own swing check (runs of the first cut, as the review of the first cut reports). A diode that cannot rise above 1.2 V would be a clamp, and would drain the floating diffusion through the open gate (design review R14).
 
 **Pinned-diode bench model.** The channel and pixel benches now hold the diode's charge as q = cwell min(v - vpin, 0), smoothed, on a node of its own with a controlled source returning its current, so the charge is conserved and an empty diode floats up to the transfer gate's pinch-off without pulling on the floating diffusion. No bench element touches the floating diffusion. Every tx edge pumps 0.5 to 0.8 fC between the diode and the gate, so the diode starts with 1.2 fC and a first row brings it to the state that a read leaves. In the pixel block bench (`signoff sim signoff/readout.toml pixel` at the four corners) dark, full, dark and dark rows read 1.4 to 2.2 mV, 94.9 to 99.8 mV, and the dark row after the full one differs from the first by -0.02 to 0.05 mV.
 
-**Transfer gate's diode-side junction.** With a drain junction on the diode side, the transfer device held charge above the pinning voltage, and a dark row after a full one read 3.2 mV higher at the hot corners in the pixel block bench. The diode is the device's source and has no junction of its own (as=1e-20, since as=0 makes the kit compute an area).
+**Transfer gate's diode-side junction.** With a drain junction on the diode side, the transfer device held charge above the pinning voltage, and a dark row after a full one read 3.2 mV higher at the hot corners in the pixel block bench (a `signoff sim` run of the bench before the fix, not kept). The diode is the device's source and has no junction of its own (as=1e-20, since as=0 makes the kit compute an area).
 
 **Shifter glitch at power-up.** The channel bench's supplies ramp from zero, and with vpix up before vdd the level shifters passed a glitch onto tx while their inputs had no supply, which put charge into the diode before the first row. vpix now ramps after vdd.
 
-**Booster placement and the fold node (design review R11, R12).** The first sizing record put boost_ncascode at 0.13 and boost_pcascode at 0.19 to 0.21 of their loaded node poles. Its trials at 0.29 to 0.37 kept only 40 to 52 degrees in the booster loop, because a 2 um fold device put the booster's fold-node pole near the node pole, and shorter load devices bought 11% of bandwidth while the gain fell to 76 to 79.7 dB at ss_hot. Both boosters were redesigned: the fold sinks are 1 um (NMOS side) and 0.5 um (PMOS side), the fold cascodes 0.3 and 0.2 um, and the bandwidth comes from input-pair current (18 vbp fingers, 22.5 uA, in the NMOS-cascode booster). The sizing step checks the ratio at ff_hot and ss_cold, the fold pole and the gain inside the same trial. In the sizing record both boosters sit at 0.306 to 0.349 of their loaded node poles at the four corners and the fast hot low-supply crossing, fold poles at 1.62 to 2.23 times them, with 59.3 to 67.9 degrees in their loops.
+**Booster placement and the fold node (design review R11, R12).** The first sizing record put boost_ncascode at 0.13 and boost_pcascode at 0.19 to 0.21 of their loaded node poles. Its trials at 0.29 to 0.37 kept only 40 to 52 degrees in the booster loop, because a 2 um fold device put the booster's fold-node pole near the node pole, and shorter load devices bought 11% of bandwidth while the gain fell to 76 to 79.7 dB at ss_hot. Both boosters were redesigned: the fold sinks are 1 um (NMOS side) and 0.5 um (PMOS side), the fold cascodes 0.3 and 0.16 um (see the fast cold crossing below), and the bandwidth comes from input-pair current (18 vbp fingers, 22.5 uA, in the NMOS-cascode booster). The sizing step checks the ratio at ff_hot and ss_cold, the fold pole and the gain inside the same trial. In the sizing record both boosters sit at 0.306 to 0.349 of their loaded node poles at the four corners and the fast hot low-supply crossing, fold poles at 1.62 to 2.23 times them, with 59.3 to 67.9 degrees in their loops.
 
-**PMOS-cascode booster loop at the fast cold crossing.** With a 0.2 um fold cascode, pm_boost_pcascode read 54.4 degrees at ff, -20 C, 1.26 V, 3.6 V on the extracted OTA in the first crossing run (55.7 at ss_cold), about 4 degrees under the schematic. Moving the booster rows of the layout beside the rows of the nodes they sense cut the wiring on y only from 29.9 to 28.9 fF. Among the sizing grid's points inside the window, the widest worst-case loop margin was 57.7 against the chosen 57.4 degrees. A 0.16 um fold cascode raises the fold-node pole and the margin by about 2 degrees while the ratio at ss_cold stays at 0.349, so the grid gained that length and the step now picks the widest worst-case margin inside the window rather than the lowest supply (both choose the same NMOS-cascode booster). The crossing record reads 56.1 degrees there now.
+**PMOS-cascode booster loop at the fast cold crossing.** With a 0.2 um fold cascode, pm_boost_pcascode read 54.4 degrees at ff, -20 C, 1.26 V, 3.6 V on the extracted OTA in the first `make crossings` run (55.7 at ss_cold in the extracted sign-off run of that revision), about 4 degrees under the schematic. Moving the booster rows of the layout beside the rows of the nodes they sense cut the wiring on y only from 29.9 to 28.9 fF (summed from the extracted netlists of `signoff run signoff/ota.toml` before and after). Among the sizing grid's points inside the window, the widest worst-case loop margin was 57.7 against the chosen 57.4 degrees (both rows stand in the present sizing record). A 0.16 um fold cascode raises the fold-node pole and the margin by about 2 degrees while the ratio at ss_cold stays at 0.349, so the grid gained that length and the step now picks the widest worst-case margin inside the window rather than the lowest supply (both choose the same NMOS-cascode booster). The crossing record reads 56.1 degrees there now.
+
+**Booster step picking by supply alone.** The first run of the redesigned booster step took the lowest supply current inside the window. Its NMOS-cascode booster's offset moved x so that M2 kept only 25 mV at ss_hot, and its PMOS-cascode booster (two load fingers) left M3 4 mV into triode at ff, 85 C, 1.14 V, while the verification failed at ff_hot (sizing runs of that revision, replaced by the present record). The trials now carry the stack margins at ss_hot as constraints (M1 and M2 35 mV, M3 and M4 15 mV, which share about 35 mV at 1.14 V), and the step picks the widest worst-case loop margin.
+
+**Lower-wiring OTA layout left unfinished.** The drawn OTA carries about 192 fF of wiring (y 29 fF, vbpl 27, x 22, gn 22), which costs the PMOS-cascode booster about 4 degrees of loop margin against the schematic. A rewrite of the layout script with channel routing between the rows, aimed at 6 fF on the fold nodes and 10 fF elsewhere, was stopped before it built; the script keeps its track-and-spine wiring with the rows reordered, and the margin is held by the 0.16 um fold cascode instead.
 
 **Booster mirrors across lengths (repair 2).** boost_ncascode's 2 um load took its gate from vbp, made by 0.5 um devices, so its current was no copy over the corners. Each booster current is now mirrored from a diode of its own length: the NMOS-cascode booster's 1 um load from vbpl, its 1 um fold sink from vbns, and the main branch's 1 um M4 from vbpl as well.
 
-**M4 at 1 um.** With a 0.5 um M4 the PMOS side's output resistance held the gain at out 0.8 V under 81 dB at ss_hot. M4 is 22 fingers of 4 um by 1 um.
+**M4 at 1 um.** With a 0.5 um M4 the PMOS side's output resistance held the gain at out 0.8 V under 81 dB at ss_hot (sizing bench runs before the change; that record was replaced by the present one). M4 is 22 fingers of 4 um by 1 um.
 
-**Gate tunnelling of a larger M1.** A 24 um by 0.5 um M1 (12 um2 of thin gate) drew 5.8 pA at ff_hot, and the held output drifted so that settle_tail read 75 uV against 40. The sizing step for M1 now bounds the gate current at ff_hot at 3.5 pA before it looks at the auto-zero margin, and M1 is 10 um by 0.25 um (2.97 pA at ff_hot in the sizing record, settle_tail 28.7 uV at ff_hot in the extracted run). The auto-zero margin then stays at 53.8 degrees in the sizing bench, not 75 (pending under sizing-targets).
+**Gate tunnelling of a larger M1.** A 24 um by 0.5 um M1 (12 um2 of thin gate) drew 5.8 pA at ff_hot in the sizing bench, and the held output drifted so that settle_tail read 75 uV against 40 (`signoff sim signoff/readout.toml settle --corner ff_hot` before the change). The sizing step for M1 now bounds the gate current at ff_hot at 3.5 pA before it looks at the auto-zero margin, and M1 is 10 um by 0.25 um (2.97 pA at ff_hot in the sizing record, settle_tail 28.7 uV at ff_hot in the extracted run). The auto-zero margin then stays at 53.8 degrees in the sizing bench, not 75 (pending under sizing-targets).
 
-**M1 and M2 margins against the x reference.** Repair 2 asks for M1 and M2 each 40 mV out of triode at every corner. The sizing record reads M1 39 mV at ss_cold and M2 37 mV at ss_hot (out 0.4 V). Three attempts are recorded: the step 1 grid over eight M2 sizes (w2 16 to 28 um, l2 0.5 and 0.7 um), of which none keeps both 40 mV and 81 dB at ss_hot; the self-cascode x reference, which rises about 58 mV from -20 to 85 C where M1's saturation voltage needs about 43 mV, so the margin moves from M1 at the cold corner to M2 at the hot one; and the NMOS-cascode booster grid of the sizing record, whose offset moves x, with a column for both margins (best 38 mV). The gain row holds (80.56 dB at ss_hot extracted), and the target stays pending under sizing-targets.
+**M1 and M2 margins against the x reference.** Repair 2 asks for M1 and M2 each 40 mV out of triode at every corner. The sizing record reads M1 39 mV at ss_cold and M2 37 mV at ss_hot (out 0.4 V). Three attempts are recorded: the step 1 grid over eight M2 sizes (w2 16 to 28 um, l2 0.5 and 0.7 um), of which none keeps both 40 mV and 81 dB at ss_hot; the self-cascode x reference, which rises about 58 mV from -20 to 85 C where M1's saturation voltage needs about 43 mV, so the margin moves from M1 at the cold corner to M2 at the hot one; and the NMOS-cascode booster grid of the sizing record, whose offset moves x, with a column for both margins at ss_hot: M2 reaches 40 to 41 mV there only with the booster at 0.24 to 0.28 of its node pole, outside the window, and 39 mV at best inside it. The gain row holds (80.56 dB at ss_hot extracted), and the target stays pending under sizing-targets.
 
-**Bias tree power (design review R13).** The first cut's bias tree drew 21 uA and its boosters 30.6 uW, so two boosters in the window would have taken the channel to 160 to 178 uW. The bias branches are now at a quarter of the 5 uA reference (1.25 to 2.5 uA each), and the booster currents are outputs of the sizing step (30.6 and 24.1 uA at tt). The channel draws 164.5 uW at tt in the channel bench.
+**Bias tree power (design review R13).** The first cut's bias tree drew 21 uA and its boosters 30.6 uW (the first cut's sign-off run and sizing record, as the review of the first cut reports), so two boosters in the window would have taken the channel to 160 to 178 uW. The bias branches are now at a quarter of the 5 uA reference (1.25 to 2.5 uA each), and the booster currents are outputs of the sizing step (30.6 and 24.1 uA at tt). The channel draws 164.5 uW at tt in the channel bench.
 
 **Wide single fingers.** Kit devices drawn as one finger wider than about 10 um carried the wrong current in the sizing benches (a 20 um PMOS gave 7 uA where 10 uA was meant). Every OTA and booster device is fingered at 1 to 4 um a finger, and the bias devices use the same unit fingers.
 
@@ -54,7 +58,7 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Auto-zero margin and GBW in the sizing record.** The sizing record's auto-zero loop now runs through the cds cell's hv az gate with its capacitors and the column, as the stab bench has it, and reads 53.8 to 60.2 degrees at the four corners against the stab bench's 52.4 to 59.8 on the extracted cells. The 75 degrees of the reference procedure is not reached within M1's gate current: the first cut's narrowest M1 with gm/Id of 17.5 read 45.5 degrees through a 20 kOhm switch, the step 2 grid of ten M1 sizes through the real switch reads 48.5 to 64.0 degrees, and every size above 54 degrees either draws 5.2 pA at ff_hot (0.4 um long, where a 24 um M1 already failed settle_tail, above) or holds the gain at ss_hot under 81 dB (6 and 8 um at 0.25 um). GBW is 197.1 MHz at tt within the 22 vbpl fingers of M4; the step 3 grid over 18 to 24 fingers reaches 200 MHz only beyond the main branch's budget, and the first cut read 192 MHz.
 
-**Noise.** In the extracted sign-off run the estimate reads 380 to 445 uV against the stretch limit of 350 uV. Most of it is the noise that the release samples on the summing node in unity feedback, which includes the OTA's wideband noise and not only kT/C, and it rose with the booster bandwidth.
+**Noise.** In the extracted sign-off run the estimate reads 380 to 445 uV against the stretch limit of 350 uV. Most of it is the noise that the release samples on the summing node in unity feedback (345 to 400 uV), which includes the OTA's wideband noise and not only kT/C. The first cut's sign-off run read 307 to 389 uV; what raised it has not been traced.
 
 **M3 at the fast hot low-supply crossing.** At ff, 85 C, vdd 1.14 V the sizing record reads M3 11 mV into triode at out 0.8 V, because y sits at 0.944 V. M3 and M4 share about 35 mV of margin at 1.14 V and out 0.8 V at any corner. The gain holds there (81.6 dB at out 0.8 V in the sizing record, 80.9 dB in ota_dc on the extracted OTA in the crossing record).
 
@@ -63,6 +67,8 @@ Each entry is a failure met while the channel was built, with its cause and the 
 **Parameter named ln.** A length parameter called ln failed every expression, because ngspice reads ln as the natural logarithm. The parameters have other names.
 
 **False operating points of the extracted OTA in ota_dc.** On the extracted OTA at ss_cold and ff_hot, and later on both views at ff_hot, some output levels of ota_dc read out at a rail or near ground with a gain of -130 to -210 dB. The servo had a genuine solution with out near ground and the input some hundreds of volts below it, and where the solver failed it fell back to a transient operating point, which never charges the servo's 1 F hold capacitor. A servo bounded with tanh, and one without the capacitor, made the solver fail at tt on every level. The servo now stays linear, with two diodes that hold the input between about -1.6 and 2.6 V, which removes the false solution; each level starts afresh from nodesets that include the servo's nodes and out at its level, and an attempt counts only when out lies within 5 mV of the level and the gain is above 40 dB, or the level is tried from four more input starts and fails the run if none reaches it. In the sign-off runs of this revision four levels needed a second start (at ss_cold on both drawn-OTA configurations, and in two of the mismatch samples at tt), each time because the small-signal run found a false point where the operating point had found the working one.
+
+**Planted booster fault too weak.** The first rewrite of booster_at_node_pole drew the NMOS-cascode booster's fold cascode 1 um long, which left the booster loop at 53.7 degrees at tt on the schematic, under the row by little more than a degree (`signoff sim ... stab --corner tt` on a patched copy). The fault now draws it 2 um long (41.9 degrees there) and is caught by the row at every corner.
 
 **Sizing open loop at ff_hot.** The sizing record's verification failed at ff_hot with 'magnitude already below 1', because the open-loop bench's servo settled at out 0.003 V for the 0.4 V level. The servo benches now give out a nodeset at its level.
 
