@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/readout.toml
 
-.PHONY: all build readout test test-units check clean
+.PHONY: all build readout test test-units check clean datasheet
 
 all: build
 
@@ -9,6 +9,8 @@ include mk/sequencer.mk
 include mk/sizing.mk
 include mk/layout.mk
 include mk/record.mk
+include mk/flow.mk
+include mk/plots.mk
 
 build: seq
 
@@ -19,6 +21,7 @@ readout: build layout
 test-units: build test-seq test-sizing test-layout layout-rules
 	tclsh tests/bench/test_loopgain.tcl
 	tclsh tests/bench/test_stab.tcl
+	tclsh tests/model/test_params.tcl
 
 test: test-units check
 
@@ -32,6 +35,10 @@ check: build layout
 	$(SIGNOFF) run signoff/ota.toml || status=1; \
 	$(SIGNOFF) run signoff/cds_caps.toml || status=1; \
 	exit $$status
+
+# the datasheet and the README's results table, from the runs that check leaves
+datasheet:
+	tclsh doc/datasheet.tcl build/signoff doc/datasheet.md.in doc/datasheet.md README.md
 
 clean:
 	rm -rf build

@@ -22,7 +22,8 @@ proc loopgain::read_wrdata {path vectors} {
         for {set k 0} {$k < $vectors} {incr k} {
             set re [lindex $line [expr {3 * $k + 1}]]
             set im [lindex $line [expr {3 * $k + 2}]]
-            if {![string is double -strict $re] || ![string is double -strict $im]} {
+            if {![string is double -strict $re] || ![string is double -strict $im]
+                    || $re != $re || $im != $im || abs($re) > 1e300 || abs($im) > 1e300} {
                 error "loopgain: $path: not a number in: $line"
             }
             lappend row [list $re $im]

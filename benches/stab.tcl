@@ -1,6 +1,10 @@
 # stab: phase margin of the main, auto-zero and booster loops by double injection
 source [file join [file dirname [info script]] loopgain.tcl]
 
+namespace eval stab {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
 proc slurp {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -60,28 +64,7 @@ proc break_at {text net} {
     return [join $out \n]
 }
 
-if {[info exists argv0] && [file normalize $argv0] ne [file normalize [info script]]} {
-    return
-}
-
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists env($name)]} {
-        puts stderr "stab: $name is not set"
-        exit 2
-    }
-}
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh benches/stab.tcl extracted|schematic"
-    exit 2
-}
-set root [pwd]
-set folder $env(SIGNOFF_DIR)
-if {[catch {ota_text [slurp $env(SIGNOFF_NETLIST)] [lindex $argv 0]} ota]} {
-    puts $ota
-    exit 1
-}
-
-set common {
+set stab::common {
 vdd vdd 0 {vdd}
 vpix vpix 0 {vpix}
 iref vdd vbn dc 5u
@@ -98,7 +81,7 @@ xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns bias
 * the boosted cascode has false operating points with a booster at a rail
 .nodeset v(xota.x)=0.15 v(xota.gn)=0.6 v(xota.gp)=0.5 v(sum)=0.5
 }
-set amplify {
+set stab::amplify {
 vazsrc azs 0 0
 vfbsrc fbs 0 {vdd}
 vhosrc hos 0 {vdd}
@@ -110,25 +93,26 @@ rservo servo hold_servo 1g
 cservo hold_servo 0 1
 rsum hold_servo sum 1t
 }
-set autozero {
+set stab::autozero {
 vazsrc azs 0 {vdd}
 vfbsrc fbs 0 0
 vhosrc hos 0 0
 }
-set injection {
+set stab::injection {
 vinj load drive dc 0 ac 1
 iinj 0 load dc 0 ac 0
 }
 
-set loops [dict create \
-    main [list $amplify "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold vdd 0 vpix cds"] \
-    az [list $autozero "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold vdd 0 vpix cds"] \
-    boostn [list $amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns drive load ota_stab\nxcds col sum outs held vref az fb hold vdd 0 vpix cds" gn] \
-    boostp [list $amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns drive load ota_stab\nxcds col sum outs held vref az fb hold vdd 0 vpix cds" gp]]
+set stab::loops [dict create \
+    main [list $stab::amplify "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold vdd 0 vpix cds"] \
+    az [list $stab::autozero "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold vdd 0 vpix cds"] \
+    boostn [list $stab::amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns drive load ota_stab\nxcds col sum outs held vref az fb hold vdd 0 vpix cds" gn] \
+    boostp [list $stab::amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns drive load ota_stab\nxcds col sum outs held vref az fb hold vdd 0 vpix cds" gp]]
 
-set failed 0
-foreach loop [dict keys $loops] {
-    lassign [dict get $loops $loop] phase circuit net
+
+# one loop's deck, both injections, run and reduced to its loop gain
+proc stab::loop_gain {loop folder header netlist ota} {
+    lassign [dict get $stab::loops $loop] phase circuit net
     if {$loop in {main az}} {
         set phase [string map {outs load} $phase]
     } else {
@@ -136,40 +120,66 @@ foreach loop [dict keys $loops] {
         set circuit [string map {outs out} $circuit]
     }
     set deck [file join $folder stab_$loop.sp]
+    set voltage [file join $folder ${loop}_voltage.txt]
+    set current [file join $folder ${loop}_current.txt]
     set handle [open $deck w]
     puts $handle "stab $loop"
-    puts $handle ".include $env(SIGNOFF_HEADER)"
-    puts $handle ".include $env(SIGNOFF_NETLIST)"
-    puts $handle ".include [file join $root cells cds.sp]"
+    puts $handle ".include $header"
+    puts $handle ".include $netlist"
+    puts $handle ".include [file join $stab::root cells cds.sp]"
     if {$net ne ""} {
         puts $handle [break_at $ota $net]
     }
-    puts $handle $common
+    puts $handle $stab::common
     puts $handle $phase
-    puts $handle $injection
+    puts $handle $stab::injection
     puts $handle $circuit
     puts $handle ".control"
     puts $handle "set num_threads=1"
     puts $handle "ac dec 40 1k 20g"
-    puts $handle "wrdata [file join $folder ${loop}_voltage.txt] v(drive) v(load) i(vinj)"
+    puts $handle "wrdata $voltage v(drive) v(load) i(vinj) v(held) v(sum)"
     puts $handle "alter @vinj\[acmag\]=0"
     puts $handle "alter @iinj\[acmag\]=1"
     puts $handle "ac dec 40 1k 20g"
-    puts $handle "wrdata [file join $folder ${loop}_current.txt] v(drive) v(load) i(vinj)"
+    puts $handle "wrdata $current v(drive) v(load) i(vinj) v(held) v(sum)"
     puts $handle ".endc"
     puts $handle ".end"
     close $handle
-    file delete [file join $folder ${loop}_voltage.txt] [file join $folder ${loop}_current.txt]
+    file delete $voltage $current
 
     if {[catch {exec ngspice -b $deck > [file join $folder stab_$loop.log] 2>@1} message]} {
-        puts "stab: ngspice failed on the $loop loop: $message"
-        incr failed
-        continue
+        error "ngspice failed on the $loop loop: $message"
     }
+    set voltage_run [loopgain::read_wrdata $voltage 5]
+    set current_run [loopgain::read_wrdata $current 5]
+    list [loopgain::gain $voltage_run $current_run] $voltage_run
+}
+
+if {[info exists argv0] && [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)]} {
+        puts stderr "stab: $name is not set"
+        exit 2
+    }
+}
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh benches/stab.tcl extracted|schematic"
+    exit 2
+}
+set folder $env(SIGNOFF_DIR)
+if {[catch {ota_text [slurp $env(SIGNOFF_NETLIST)] [lindex $argv 0]} ota]} {
+    puts $ota
+    exit 1
+}
+
+set failed 0
+foreach loop [dict keys $stab::loops] {
     if {[catch {
-        set voltage [loopgain::read_wrdata [file join $folder ${loop}_voltage.txt] 3]
-        set current [loopgain::read_wrdata [file join $folder ${loop}_current.txt] 3]
-        lassign [loopgain::margin [loopgain::gain $voltage $current]] margin crossing
+        lassign [stab::loop_gain $loop $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $ota] gain
+        lassign [loopgain::margin $gain] margin crossing
     } message]} {
         puts "stab: $loop loop: $message"
         incr failed

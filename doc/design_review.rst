@@ -90,8 +90,10 @@ First review
      - Offset at one corner leaves the model without its parameters elsewhere, and CI time was
        under-budgeted.
      - minor
-     - The offset bench is a short release and hold; the model is not built yet.
-     - offset with 30 samples at tt (met). The whole sign-off run takes under two minutes on 8 cores.
+     - The offset bench is a short release and hold, and the model bench runs the offset deck at its
+       own corner for the model's offset, with ota_dc, the main loop's AC run and a large step.
+     - offset with 30 samples at tt (met), model_agreement at the four corners in both views (met).
+       The CI time is in the README.
 
 Second review
 -------------
@@ -121,7 +123,7 @@ Second review
      - serious
      - readout.toml gives both drawn cells their layout, so settle, ota_dc and stab run the extracted
        OTA and capacitor array together at every corner; CI runs it as the schematic view too.
-     - The extracted run: closed_loop_gain 4.0068 to 4.0090, settle_60ns 42.6 uV at worst (ss_hot).
+     - The extracted run: closed_loop_gain 3.9986 to 3.9994, settle_60ns 42.5 uV at worst (ss_hot).
        cds_caps.toml holds the drawn array alone, with its own planted via fault.
    * - C3
      - Settling sampled at 60 ns alone passes an error that crosses zero there and leaves the band
@@ -129,7 +131,8 @@ Second review
      - serious
      - err60_uv is the largest absolute error from 60 ns to 1 us after the step, against the value
        at 1 us.
-     - settle_60ns at every corner: met, 32.6 uV at worst (ff_hot).
+     - settle_60ns at every corner: met, 42.5 uV at worst (ss_hot) in the extracted run and 66.4 uV
+       (ss_hot) in the schematic run.
 
 Review of the first cut
 -----------------------

@@ -84,6 +84,12 @@ foreach s {1 -1} {
 }
 polygon m7 -0.5 [expr {-$p + 1}] -3.33 [expr {-$p + 1}] [expr {-$p - 1}] -1.33 [expr {-$p - 1}] 1.5
 
+# cf trim
+# The sum straps put 3.8 fF of wiring beside cin and 0.7 fF beside cf, which
+# left the ratio at 4.010. The TopMetal1 of cf's top plate is widened over the
+# rim of its bottom plate, which adds a quarter of the difference to cf alone.
+rect m6 [expr {-$plate + 0.1}] [expr {-$plate + 0.1}] [expr {$plate - 0.1}] [expr {$plate - 0.1}]
+
 # col: bottom plates of the outer ring
 set near [expr {$plate - 0.5}]
 set far [expr {$pitch - $plate + 0.5}]

@@ -1,6 +1,8 @@
 RECORD_BUILD := build/record
+COLUMNS := 256
+FPN_RECORD := record/fpn.md
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch ramp fpn
 
 # records too long for CI, committed with their results
 crossings: build layout
@@ -10,3 +12,12 @@ crossings: build layout
 mismatch: build layout
 	rm -rf $(RECORD_BUILD)/mismatch
 	tclsh record/record.tcl mismatch $(RECORD_BUILD)/mismatch record/mismatch.md
+
+ramp: build layout
+	rm -rf $(RECORD_BUILD)/ramp
+	tclsh record/model.tcl ramp $(RECORD_BUILD)/ramp record/ramp.md
+
+# takes the tt parameters of the last ramp run; a trial such as COLUMNS=8 needs its own FPN_RECORD
+fpn: build layout
+	rm -rf $(RECORD_BUILD)/fpn_$(COLUMNS)
+	tclsh record/model.tcl fpn $(RECORD_BUILD)/fpn_$(COLUMNS) $(FPN_RECORD) $(COLUMNS)

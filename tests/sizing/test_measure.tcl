@@ -10,31 +10,7 @@ if {$build eq ""} {
     set build [file join $root build sizing test]
 }
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
-
-proc expect {name condition detail} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "pass  $name: $detail"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
-
-# A check that must raise an error. The error text is shown either way.
-proc expect_error {name script} {
-    global passed failed
-    if {[catch {uplevel 1 $script} message]} {
-        incr passed
-        puts "pass  $name: error as expected ([lindex [split $message \n] 0])"
-    } else {
-        incr failed
-        puts "FAIL  $name: no error, returned '$message'"
-    }
-}
+source [file join $root tests expect.tcl]
 
 proc run_case {name} {
     global build cases

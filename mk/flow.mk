@@ -1,0 +1,4 @@
+.PHONY: flow
+
+flow:
+	tclsh benches/flow.tcl

@@ -54,6 +54,8 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Level shifter at the crossing.** A 1 um pull-down stuck at ss, -20 C, vdd 1.14 V and vpix 3.6 V, where the pull-down has the least overdrive against the cross-coupled PMOS. The pull-downs are 4 um, twice the width that still flipped there.
 
+**Capacitor ratio of the drawn array.** The extracted array put 3.82 fF of wiring between sum and col and 0.71 fF between sum and fb, so cin over cf read 4.010 and the closed-loop gain 4.0084 at tt in the extracted sign-off run of the previous revision. The sequencer's self-checking bench then read the half and full rows 0.44 and 0.88 mV away from four times the column swing, against 0.2 mV (seq bench on the extracted view before the fix). Widening cf's TopMetal1 over one side of its bottom-plate rim added only 0.06 fF (`signoff run signoff/cds_caps.toml` on that layout). cf's TopMetal1 now covers the whole rim, which adds 0.24 fF to cf alone: cin over cf reads 4.0009, and the closed-loop gain 3.9993 at tt in the settle bench of the extracted sign-off run.
+
 ## Figures away from the budgets
 
 **Auto-zero margin and GBW in the sizing record.** The sizing record's auto-zero loop now runs through the cds cell's hv az gate with its capacitors and the column, as the stab bench has it, and reads 53.8 to 60.2 degrees at the four corners against the stab bench's 52.4 to 59.8 on the extracted cells. The 75 degrees of the reference procedure is not reached within M1's gate current: the first cut's narrowest M1 with gm/Id of 17.5 read 45.5 degrees through a 20 kOhm switch, the step 2 grid of ten M1 sizes through the real switch reads 48.5 to 64.0 degrees, and every size above 54 degrees either draws 5.2 pA at ff_hot (0.4 um long, where a 24 um M1 already failed settle_tail, above) or holds the gain at ss_hot under 81 dB (6 and 8 um at 0.25 um). GBW is 197.1 MHz at tt within the 22 vbpl fingers of M4; the step 3 grid over 18 to 24 fingers reaches 200 MHz only beyond the main branch's budget, and the first cut read 192 MHz.
@@ -63,6 +65,12 @@ Each entry is a failure met while the channel was built, with its cause and the 
 **M3 at the fast hot low-supply crossing.** At ff, 85 C, vdd 1.14 V the sizing record reads M3 11 mV into triode at out 0.8 V, because y sits at 0.944 V. M3 and M4 share about 35 mV of margin at 1.14 V and out 0.8 V at any corner. The gain holds there (81.6 dB at out 0.8 V in the sizing record, 80.9 dB in ota_dc on the extracted OTA in the crossing record).
 
 ## Benches and tools
+
+**Loop-gain fit of the model.** The first fit took the main loop above its dominant pole as an integrator with one pole-zero pair and a far pole. The pair landed on the rise of the loop above the crossing (zero 67 MHz, pole 89 MHz at tt), and the model settled without the transistors' overshoot, which reads up to 66 uV at 60 ns and decays in about 15 to 20 ns. Agreement at ss_hot read 0.0209% on the extracted view and 0.0225% on the schematic view against 0.02% (model bench runs at the four corners). The loop also carries a small doublet, 0.5 to 1.5% apart near 8 to 14 MHz, that the rise hides. A second pair in the fit found it on the extracted view but not on the schematic view at ss_hot, where both pairs settled on the rise. The fit now has both pairs and a free first pole, ends where the loop gain falls to 0.1, and weights the points below half the crossing ten times, which finds the doublet on both views at ss_hot (agreement 0.0024% there on the schematic view, from the same runs refitted). The tests fit a netlist with a known doublet, pair and far pole, and one with the doublet moved by 2. In the sign-off runs of this revision the agreement reads at most 0.0132% on the extracted view and 0.0104% on the schematic view, both at ff_hot. On the schematic view at ss_cold and ff_hot the fit still finds no slow doublet, and the model reads 4.4 and 8.1 uV at 60 ns against 28 and 33 uV on the transistors.
+
+**Slew of the model.** The largest rate of change between 0.45 and 0.75 V read 1675 V/us up, from the kick of a 0.1 ns column edge through cin and cf. The slew rates are now the mean rates from 0.5 to 0.7 V after a double full-scale step and back (61 and 33 V/us at tt). A hard limit then left the model's first 20 ns ahead of the transistors, whose time constant falls from about 7 to 5 ns as the input error shrinks. The model limits its rate softly, as the slew rate times the hyperbolic tangent of the linear rate over it.
+
+**Booster faults that left the settling alone.** A planted fault must move a figure of the model. A booster tail drawn 3.6 um wide in place of 36 um broke the operating point, so ota_dc found no working point at out 0.4 V and the model bench stopped. An input pair drawn 3.6 um wide lowered the OTA's gain to 78.3 dB at out 0.4 V but left the settling as it was, with 10.9 uV at 60 ns on the transistors and 10.3 uV on the model (model bench at tt on patched copies). The planted fault is M2 drawn 7 um long in place of 0.7 um, whose gate loads the NMOS-cascode booster ten times more: the transistors ring and read 13 mV at 60 ns, and the model 1.08 mV, so the row on the model's settling error catches it. In the fault runs of `make check` the model reads 380 to 5781 uV over the four corners on the extracted view and 251 to 4358 uV on the schematic view.
 
 **Parameter named ln.** A length parameter called ln failed every expression, because ngspice reads ln as the natural logarithm. The parameters have other names.
 

@@ -28,24 +28,24 @@
 
 ## settle
 
-    settle x_ss_cold_vpix_high: before=0.40018, colbefore=1, after=0.80094, colafter=0.9, err60=6.0584e-06, tail=4.875e-06, err60_uv=6.0584, tail_uv=4.875, gain=4.0076, swing_mv=400.76
-    settle x_ff_cold: before=0.40021, colbefore=1, after=0.8012, colafter=0.9, err60=3.1081e-05, tail=2.9976e-05, err60_uv=31.081, tail_uv=29.976, gain=4.0099, swing_mv=400.99
-    settle x_ff_hot_vdd_low: before=0.39993, colbefore=1, after=0.80082, colafter=0.9, err60=2.8279e-05, tail=2.82e-05, err60_uv=28.279, tail_uv=28.2, gain=4.0089, swing_mv=400.89
-    settle x_ss_hot_bcs: before=0.4, colbefore=1, after=0.80087, colafter=0.9, err60=6.1786e-05, tail=4.097e-06, err60_uv=61.786, tail_uv=4.097, gain=4.0087, swing_mv=400.87
-    row settle_60ns, met on the schematic: 61.786 uV (at most 200) at x_ss_hot_bcs; 4 values from 6.0584 to 61.786
-    row settle_tail, met on the schematic: 29.976 uV (at most 40) at x_ff_cold; 4 values from 4.097 to 29.976
-    row closed_loop_gain, met on the schematic: 4.00987 (at least 3.96, at most 4.04) at x_ff_cold; 4 values from 4.0076 to 4.0099
+    settle x_ss_cold_vpix_high: before=0.40018, colbefore=1, after=0.80012, colafter=0.9, err60=6.0338e-06, tail=4.873e-06, err60_uv=6.0338, tail_uv=4.873, gain=3.9994, swing_mv=399.94
+    settle x_ff_cold: before=0.40021, colbefore=1, after=0.80019, colafter=0.9, err60=3.0957e-05, tail=2.9853e-05, err60_uv=30.957, tail_uv=29.853, gain=3.9998, swing_mv=399.98
+    settle x_ff_hot_vdd_low: before=0.39993, colbefore=1, after=0.79982, colafter=0.9, err60=2.8187e-05, tail=2.8107e-05, err60_uv=28.187, tail_uv=28.107, gain=3.9989, swing_mv=399.89
+    settle x_ss_hot_bcs: before=0.4, colbefore=1, after=0.79987, colafter=0.9, err60=6.1513e-05, tail=4.1571e-06, err60_uv=61.513, tail_uv=4.1571, gain=3.9986, swing_mv=399.86
+    row settle_60ns, met on the schematic: 61.5133 uV (at most 200) at x_ss_hot_bcs; 4 values from 6.0338 to 61.513
+    row settle_tail, met on the schematic: 29.8534 uV (at most 40) at x_ff_cold; 4 values from 4.1571 to 29.853
+    row closed_loop_gain, met on the schematic: 3.99864 (at least 3.96, at most 4.04) at x_ss_hot_bcs; 4 values from 3.9986 to 3.9998
     Not a sign-off. Schematic of bias, lv_inv, lv_delay, lv_nand2, level_shifter and 2 more; runs in build/record/crossings/settle/spec
 
 ## stab
 
-    stab x_ss_cold_vpix_high: crossing_main_mhz=35.15, pm_main_deg=94.12, crossing_az_mhz=135.15, pm_az_deg=55.8, crossing_boostn_mhz=112.19, pm_boostn_deg=64.3, crossing_boostp_mhz=134.77, pm_boostp_deg=57.43
-    stab x_ff_cold: crossing_main_mhz=37.06, pm_main_deg=91.91, crossing_az_mhz=159.94, pm_az_deg=50.65, crossing_boostn_mhz=115.17, pm_boostn_deg=64.92, crossing_boostp_mhz=144.34, pm_boostp_deg=56.07
-    stab x_ff_hot_vdd_low: crossing_main_mhz=28.95, pm_main_deg=90.29, crossing_az_mhz=96.14, pm_az_deg=56.95, crossing_boostn_mhz=82.57, pm_boostn_deg=71.87, crossing_boostp_mhz=104.64, pm_boostp_deg=59.17
-    stab x_ss_hot_bcs: crossing_main_mhz=28.04, pm_main_deg=90.66, crossing_az_mhz=105.33, pm_az_deg=48.2, crossing_boostn_mhz=82.23, pm_boostn_deg=70.87, crossing_boostp_mhz=102.29, pm_boostp_deg=59.67
+    stab x_ss_cold_vpix_high: crossing_main_mhz=35.19, pm_main_deg=94.12, crossing_az_mhz=135.07, pm_az_deg=55.83, crossing_boostn_mhz=112.2, pm_boostn_deg=64.29, crossing_boostp_mhz=134.77, pm_boostp_deg=57.43
+    stab x_ff_cold: crossing_main_mhz=37.12, pm_main_deg=91.91, crossing_az_mhz=159.84, pm_az_deg=50.68, crossing_boostn_mhz=115.18, pm_boostn_deg=64.91, crossing_boostp_mhz=144.34, pm_boostp_deg=56.07
+    stab x_ff_hot_vdd_low: crossing_main_mhz=28.99, pm_main_deg=90.29, crossing_az_mhz=96.09, pm_az_deg=56.96, crossing_boostn_mhz=82.58, pm_boostn_deg=71.87, crossing_boostp_mhz=104.64, pm_boostp_deg=59.17
+    stab x_ss_hot_bcs: crossing_main_mhz=28.08, pm_main_deg=90.65, crossing_az_mhz=105.27, pm_az_deg=48.22, crossing_boostn_mhz=82.24, pm_boostn_deg=70.86, crossing_boostp_mhz=102.29, pm_boostp_deg=59.67
     row pm_main, met on the schematic: 90.29 deg (at least 60) at x_ff_hot_vdd_low; 4 values from 90.29 to 94.12
-    row pm_autozero, met on the schematic: 48.2 deg (at least 45) at x_ss_hot_bcs; 4 values from 48.2 to 56.95
-    row pm_boost_ncascode, met on the schematic: 64.3 deg (at least 55) at x_ss_cold_vpix_high; 4 values from 64.3 to 71.87
+    row pm_autozero, met on the schematic: 48.22 deg (at least 45) at x_ss_hot_bcs; 4 values from 48.22 to 56.96
+    row pm_boost_ncascode, met on the schematic: 64.29 deg (at least 55) at x_ss_cold_vpix_high; 4 values from 64.29 to 71.87
     row pm_boost_pcascode, met on the schematic: 56.07 deg (at least 55) at x_ff_cold; 4 values from 56.07 to 59.67
     Not a sign-off. Schematic of lv_inv, lv_nand2, lv_nor3, lv_delay, tgate and 5 more; runs in build/record/crossings/stab/spec
 
@@ -60,25 +60,25 @@
 
 ## offset
 
-    offset x_ss_cold_vpix_high mismatch: held_v=0.39934..0.40088(sigma 0.00035), vref_v=0.4, offset_mv=-0.16462..0.21932(sigma 0.0875)
-    offset x_ff_cold mismatch: held_v=0.39862..0.40086(sigma 0.000496), vref_v=0.4, offset_mv=-0.3446..0.21585(sigma 0.124)
-    offset x_ff_hot_vdd_low mismatch: held_v=0.39856..0.40047(sigma 0.000424), vref_v=0.4, offset_mv=-0.3611..0.11647(sigma 0.106)
-    offset x_ss_hot_bcs mismatch: held_v=0.39906..0.40068(sigma 0.000362), vref_v=0.4, offset_mv=-0.2341..0.1694(sigma 0.0904)
-    row offset, met on the schematic: -0.4539622 mV (at least -1.5, at most 1.5) at x_ff_hot_vdd_low, 3sigma of 30 samples; 8 values from -0.45396 to 0.30361
-    row offset_extremes, met on the schematic: -0.4539622 mV (at least -1.5, at most 1.5) at x_ff_hot_vdd_low, 3sigma of 30 samples; 8 values from -0.45396 to 0.30361
+    offset x_ss_cold_vpix_high mismatch: held_v=0.39934..0.40087(sigma 0.000349), vref_v=0.4, offset_mv=-0.1649..0.21855(sigma 0.0873)
+    offset x_ff_cold mismatch: held_v=0.39862..0.40086(sigma 0.000495), vref_v=0.4, offset_mv=-0.3447..0.21477(sigma 0.124)
+    offset x_ff_hot_vdd_low mismatch: held_v=0.39856..0.40046(sigma 0.000423), vref_v=0.4, offset_mv=-0.36092..0.1159(sigma 0.106)
+    offset x_ss_hot_bcs mismatch: held_v=0.39906..0.40068(sigma 0.000361), vref_v=0.4, offset_mv=-0.23412..0.169(sigma 0.0903)
+    row offset, met on the schematic: -0.4537364 mV (at least -1.5, at most 1.5) at x_ff_hot_vdd_low, 3sigma of 30 samples; 8 values from -0.45374 to 0.30228
+    row offset_extremes, met on the schematic: -0.4537364 mV (at least -1.5, at most 1.5) at x_ff_hot_vdd_low, 3sigma of 30 samples; 8 values from -0.45374 to 0.30228
     Not a sign-off. Schematic of bias, lv_inv, lv_delay, lv_nand2, level_shifter and 2 more; runs in build/record/crossings/offset/spec
 
 ## channel
 
-    channel x_ss_cold_vpix_high: trel=2.0406e-06..4.6404e-06, thold=2.8005e-06..5.4005e-06, ttx=2.5006e-06..5.1005e-06, colrel=1.3417..1.394, colhold=1.2391..1.3924, heldv=0.4063..0.81124, vrefv=0.4, heldedge=0.40633..0.81122, e_vdd=-3.8856e-10, e_vpix=-4.2387e-11, dark_mv=1.552, half_mv=51.19, full_mv=102.57, err_mv=0.2747, power_uw=152.71, recover_ns=218.4
-    channel x_ff_cold: trel=2.0404e-06..4.6405e-06, thold=2.8006e-06..5.4005e-06, ttx=2.5006e-06..5.1006e-06, colrel=1.6267..1.6801, colhold=1.5231..1.6791, heldv=0.40644..0.81859, vrefv=0.4, heldedge=0.4069..0.81865, e_vdd=-4.3059e-10, e_vpix=-4.8655e-11, dark_mv=0.929, half_mv=51, full_mv=103.64, err_mv=1.0113, power_uw=184.02, recover_ns=196.32
-    channel x_ff_hot_vdd_low: trel=2.0405e-06..4.6405e-06, thold=2.8004e-06..5.4004e-06, ttx=2.5006e-06..5.1005e-06, colrel=1.077..1.0973, colhold=0.97807..1.0886, heldv=0.40781..0.79646, vrefv=0.4, heldedge=0.40825..0.79652, e_vdd=-4.2157e-10, e_vpix=-4.5828e-11, dark_mv=2.093, half_mv=48.477, full_mv=98.959, err_mv=0.15552, power_uw=158.48, recover_ns=246.03
-    channel x_ss_hot_bcs: trel=2.0405e-06..4.6406e-06, thold=2.8005e-06..5.4006e-06, ttx=2.5005e-06..5.1007e-06, colrel=0.87709..0.89105, colhold=0.78312..0.87513, heldv=0.40765..0.78693, vrefv=0.4, heldedge=0.40777..0.78694, e_vdd=-3.9661e-10, e_vpix=-4.2057e-11, dark_mv=1.9556, half_mv=47.753, full_mv=96.542, err_mv=0.19143, power_uw=148.28, recover_ns=253.31
-    row function_typical, met on the schematic: 1.0113 mV (at most 2) at x_ff_cold; 4 values from 0.15552 to 1.0113
-    row function, met on the schematic: 1.0113 mV (at most 2) at x_ff_cold; 4 values from 0.15552 to 1.0113
-    row power, missed on the schematic: 184.024 uW (at most 180) at x_ff_cold; 4 values from 148.28 to 184.02, 1 outside
+    channel x_ss_cold_vpix_high: trel=2.0405e-06..4.6407e-06, thold=2.8007e-06..5.4004e-06, ttx=2.5005e-06..5.1005e-06, colrel=1.3417..1.394, colhold=1.2392..1.3924, heldv=0.40632..0.81039, vrefv=0.4, heldedge=0.40635..0.81037, e_vdd=-3.8856e-10, e_vpix=-4.2387e-11, dark_mv=1.559, half_mv=51.184, full_mv=102.57, err_mv=0.16845, power_uw=152.71, recover_ns=218.27
+    channel x_ff_cold: trel=2.0406e-06..4.6406e-06, thold=2.8005e-06..5.4005e-06, ttx=2.5005e-06..5.1005e-06, colrel=1.6267..1.68, colhold=1.5231..1.6791, heldv=0.40641..0.81753, vrefv=0.4, heldedge=0.40687..0.81759, e_vdd=-4.3059e-10, e_vpix=-4.8655e-11, dark_mv=0.919, half_mv=50.99, full_mv=103.62, err_mv=0.80778, power_uw=184.03, recover_ns=196.34
+    channel x_ff_hot_vdd_low: trel=2.0406e-06..4.6406e-06, thold=2.8005e-06..5.4005e-06, ttx=2.5006e-06..5.1005e-06, colrel=1.077..1.0973, colhold=0.97807..1.0886, heldv=0.4078..0.79547, vrefv=0.4, heldedge=0.40824..0.79554, e_vdd=-4.2157e-10, e_vpix=-4.5828e-11, dark_mv=2.097, half_mv=48.478, full_mv=98.959, err_mv=0.1466, power_uw=158.48, recover_ns=245.66
+    channel x_ss_hot_bcs: trel=2.0405e-06..4.6405e-06, thold=2.8005e-06..5.4005e-06, ttx=2.5005e-06..5.1005e-06, colrel=0.87709..0.89106, colhold=0.78313..0.87512, heldv=0.40766..0.78595, vrefv=0.4, heldedge=0.40778..0.78596, e_vdd=-3.9661e-10, e_vpix=-4.2057e-11, dark_mv=1.9622, half_mv=47.749, full_mv=96.538, err_mv=0.051, power_uw=148.28, recover_ns=253.19
+    row function_typical, met on the schematic: 0.807775 mV (at most 2) at x_ff_cold; 4 values from 0.051 to 0.80778
+    row function, met on the schematic: 0.807775 mV (at most 2) at x_ff_cold; 4 values from 0.051 to 0.80778
+    row power, missed on the schematic: 184.025 uW (at most 180) at x_ff_cold; 4 values from 148.28 to 184.03, 1 outside
     (power is specified at tt only, so its crossing values are recorded and not judged)
-    row transfer_recovery, met on the schematic: 253.308 ns (at most 300) at x_ss_hot_bcs; 4 values from 196.32 to 253.31
+    row transfer_recovery, met on the schematic: 253.189 ns (at most 300) at x_ss_hot_bcs; 4 values from 196.34 to 253.19
     Not a sign-off. Schematic of column_sink, bias, level_shifter, lv_inv, lv_delay and 3 more; runs in build/record/crossings/channel/spec
 
 0 failed runs or missed rows
