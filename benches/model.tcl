@@ -1,13 +1,8 @@
 # model: the real-number model against the transistors at one corner
-#
-# Block runs at the run's corner give the model its parameters (model/params.tcl): ota_dc,
-# the open-loop AC run at the main loop break, a large column step for slew and the offset
-# deck. The transistor settle deck and the model then take the same full-scale column step.
-# agree_pct is the difference of their settling errors 60 ns after the step, in percent of
-# the full-scale output swing; inl_pct is the model's worst deviation from the endpoint line
-# over a ramp of 64 reads across the full range.
 source [file join [file dirname [file normalize [info script]]] .. model params.tcl]
 
+# agreement is the difference of the two settling errors 60 ns after the step, in percent of the
+# full-scale output swing
 set full_scale 0.4
 set step_time 500e-9
 set end_time 1.5e-6

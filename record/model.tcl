@@ -18,6 +18,7 @@ if {![string is integer -strict $columns] || $columns < 2} {
 source [file join [file dirname [file normalize [info script]]] .. model params.tcl]
 
 set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
+set cores [expr {[info exists env(RECORD_CORES)] ? $env(RECORD_CORES) : 4}]
 set config signoff/readout.toml
 set sources [list [file join $params::root model readout.sv] [file join $params::root benches model_tb.sv]]
 set command [join [concat tclsh record/model.tcl $argv]]
@@ -245,7 +246,7 @@ proc fpn_record {} {
     say "" "## runs" ""
     say "| run | folder | what was run |" "|---|---|---|"
     say "| model | $model | the tt parameters of the ramp record's model bench run on the extracted view, copied to [file join $build parameters.txt] |"
-    say "| samples | $samples | `signoff sim signoff/readout.toml offset settle --corner tt --samples $columns -j 4 --out $samples`, extracted view |"
+    say "| samples | $samples | `signoff sim signoff/readout.toml offset settle --corner tt --samples $columns -j $::cores --out $samples`, extracted view |"
     say "| nominal | [file join $build nominal.txt] | benches/model_tb.sv in MODE 1, READS 3, with the tt parameters as they are |"
     say "| columns | $column_folder | the same read for each column, with OFFSET_MV from its sample's offset.offset_mv and CIN_CF scaled by its sample's settle.gain over the nominal model's gain |"
     say "" "Every model read is MODE 1 with READS 3, which gives a dark, a half and a full row (column swings 0, 50 and 100 mV), with SETTLE_NS $settle_ns and STEP_NS $step_ns. Column k takes sample k. Only tt on the extracted view was run. The model is noiseless, so the figures are fixed pattern only; the columns differ in offset and gain alone, and carry none of the loop's mismatch in bandwidth, slew or hold, nor any mismatch of the pixel or the column line."
@@ -257,7 +258,7 @@ proc fpn_record {} {
     set parameters [model_parameters $model]
     file copy -force [file join $model spec model tt parameters.txt] [file join $build parameters.txt]
     file mkdir $column_folder
-    lassign [signoff_run samples $samples offset settle --corner tt --samples $columns -j 4] kept missed
+    lassign [signoff_run samples $samples offset settle --corner tt --samples $columns -j $::cores] kept missed
     say {*}$kept
     if {[llength $missed] > 0} {
         say "" "The sample run missed [join $missed {, }]. Each sample's figures are still used for its column."

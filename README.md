@@ -6,8 +6,8 @@ An auto-zeroed inverting amplifier with a gain of 4 (400 fF in, 100 fF feedback)
 single-ended gain-boosted cascode OTA. Auto-zero stores the OTA's offset and the pixel's reset level
 on the input capacitor, so the held output starts at the 0.4 V reference and rises to 0.8 V for a
 100 mV column swing. Each booster's unity-gain frequency sits at 0.30 to 0.35 of its loaded cascode-node
-pole, well above the closed-loop bandwidth, which removes the slow settling tail of the booster
-doublet. Every block is transistor level on the IHP SG13G2 kit (sg13_lv, sg13_hv and cap_cmim), and
+pole, well above the closed-loop bandwidth, so the doublets of the boosted cascode settle within
+the 60 ns budget and leave no slow tail. Every block is transistor level on the IHP SG13G2 kit (sg13_lv, sg13_hv and cap_cmim), and
 the OTA with its boosters and the CDS capacitor array are drawn.
 
 ```

@@ -199,6 +199,10 @@ above ten times its dominant pole. After the step the transistors' held output a
 with the model are in record/ramp.md (a 1024-read ramp) and record/fpn.md (a 256-column
 fixed-pattern study).
 
+## Sequencer
+
+The sequencer goes through the stock OpenROAD flow on ihp-sg13g2 at 50 MHz (flow bench of the extracted sign-off run). The routed block has 0 DRC errors from the detailed router, 0 antenna violations and 0 unrouted nets. With a 5% derate, the slack is slow setup 14.990, slow hold 0.334, fast setup 15.459, fast hold 0.110 ns, one corner at a time with its own Liberty, and the worst is at fast hold.
+
 ## Area
 
 | Cell | Area of the LVS-clean layout (um2) | Run |

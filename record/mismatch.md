@@ -3,28 +3,28 @@
 
 ## typical
 
-    settle tt: before=0.40008, colbefore=1, after=0.80092, colafter=0.9, err60=1.0975e-05, tail=1.0915e-05, err60_uv=10.975, tail_uv=10.915, gain=4.0084, swing_mv=400.84
+    settle tt: before=0.40008, colbefore=1, after=0.80001, colafter=0.9, err60=1.0986e-05, tail=1.0925e-05, err60_uv=10.986, tail_uv=10.925, gain=3.9993, swing_mv=399.93
     ota_dc tt: gain_db=84.277, boostn_headroom_mv=654.71, boostp_headroom_mv=513.01
-    offset tt mismatch: held_v=0.39881..0.40061(sigma 0.000401), vref_v=0.4, offset_mv=-0.29665..0.15272(sigma 0.1)
+    offset tt mismatch: held_v=0.39881..0.40061(sigma 0.000401), vref_v=0.4, offset_mv=-0.2968..0.15197(sigma 0.1)
     ota_dc tt mismatch: gain_db=82.484..84.986(sigma 0.573), boostn_headroom_mv=636.59..673.1(sigma 9.83), boostp_headroom_mv=463.97..536.67(sigma 17)
-    settle tt mismatch: before=0.39947..0.40062(sigma 0.000297), colbefore=1, after=0.79988..0.80265(sigma 0.0006), colafter=0.9, err60=1.0439e-05..1.6311e-05(sigma 1.54e-06), tail=1.0406e-05..1.1641e-05(sigma 3.58e-07), err60_uv=10.439..16.311(sigma 1.54), tail_uv=10.406..11.641(sigma 0.358), gain=3.9963..4.0245(sigma 0.00577), swing_mv=399.63..402.45(sigma 0.577)
-    row settle_60ns, met on the schematic: 10.9752 uV (at most 200) at tt
-    row settle_tail, met on the schematic: 10.9145 uV (at most 40) at tt
+    settle tt mismatch: before=0.39947..0.40062(sigma 0.000297), colbefore=1, after=0.79898..0.80174(sigma 0.000598), colafter=0.9, err60=1.0452e-05..1.6209e-05(sigma 1.54e-06), tail=1.0379e-05..1.1617e-05(sigma 3.53e-07), err60_uv=10.452..16.209(sigma 1.54), tail_uv=10.379..11.617(sigma 0.353), gain=3.9873..4.0153(sigma 0.00574), swing_mv=398.73..401.53(sigma 0.574)
+    row settle_60ns, met on the schematic: 10.9863 uV (at most 200) at tt
+    row settle_tail, met on the schematic: 10.9251 uV (at most 40) at tt
     row ota_gain, met on the schematic: 84.2772 dB (at least 80) at tt
-    row closed_loop_gain, met on the schematic: 4.00837 (at least 3.96, at most 4.04) at tt
-    row offset, met on the schematic: -0.3812518 mV (at least -1.5, at most 1.5) at tt, 3sigma of 30 samples; 2 values from -0.38125 to 0.22028
+    row closed_loop_gain, met on the schematic: 3.99931 (at least 3.96, at most 4.04) at tt
+    row offset, met on the schematic: -0.381334 mV (at least -1.5, at most 1.5) at tt, 3sigma of 30 samples; 2 values from -0.38133 to 0.21946
     row ota_gain_mismatch, met on the schematic: 82.4841 dB (at least 80) at tt sample 11; 30 values from 82.484 to 84.986
-    row settle_60ns_mismatch, met on the schematic: 16.3114 uV (at most 200) at tt sample 18; 30 values from 10.439 to 16.311
-    row closed_loop_gain_mismatch, met on the schematic: 4.02448 (at least 3.96, at most 4.04) at tt sample 8; 30 values from 3.9963 to 4.0245
-    row offset_extremes, met on the schematic: -0.3812518 mV (at least -1.5, at most 1.5) at tt, 3sigma of 30 samples; 2 values from -0.38125 to 0.22028
+    row settle_60ns_mismatch, met on the schematic: 16.2087 uV (at most 200) at tt sample 18; 30 values from 10.452 to 16.209
+    row closed_loop_gain_mismatch, met on the schematic: 4.01534 (at least 3.96, at most 4.04) at tt sample 8; 30 values from 3.9873 to 4.0153
+    row offset_extremes, met on the schematic: -0.381334 mV (at least -1.5, at most 1.5) at tt, 3sigma of 30 samples; 2 values from -0.38133 to 0.21946
     Not a sign-off. Schematic of bias, boost_ncascode, boost_pcascode, lv_inv, lv_delay and 4 more; runs in build/record/mismatch/typical/spec
 
 ## extremes
 
-    offset ss_cold mismatch: held_v=0.39934..0.40073(sigma 0.000314), vref_v=0.4, offset_mv=-0.16507..0.18152(sigma 0.0785)
-    offset ff_hot mismatch: held_v=0.39813..0.40042(sigma 0.000504), vref_v=0.4, offset_mv=-0.46858..0.1046(sigma 0.126)
-    row offset, met on the schematic: -0.5712095 mV (at least -1.5, at most 1.5) at ff_hot, 3sigma of 30 samples; 4 values from -0.57121 to 0.23709
-    row offset_extremes, met on the schematic: -0.5712095 mV (at least -1.5, at most 1.5) at ff_hot, 3sigma of 30 samples; 4 values from -0.57121 to 0.23709
+    offset ss_cold mismatch: held_v=0.39934..0.40072(sigma 0.000314), vref_v=0.4, offset_mv=-0.16557..0.18083(sigma 0.0785)
+    offset ff_hot mismatch: held_v=0.39813..0.40042(sigma 0.000503), vref_v=0.4, offset_mv=-0.46832..0.104(sigma 0.126)
+    row offset, met on the schematic: -0.5709954 mV (at least -1.5, at most 1.5) at ff_hot, 3sigma of 30 samples; 4 values from -0.571 to 0.2364
+    row offset_extremes, met on the schematic: -0.5709954 mV (at least -1.5, at most 1.5) at ff_hot, 3sigma of 30 samples; 4 values from -0.571 to 0.2364
     Not a sign-off. Schematic of bias, lv_inv, lv_delay, lv_nand2, level_shifter and 2 more; runs in build/record/mismatch/extremes/spec
 
 0 failed runs or missed rows

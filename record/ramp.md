@@ -12,10 +12,10 @@ Only tt on the extracted view was run. The ramp runs on the model alone, with no
 
 ## model bench
 
-    model tt: doublet_residue=0.007051, gbw_mhz=172.19, slew_v_us=33.19, gain=3.9997, transistor_err60_uv=10.951, err60_uv=56.276, agree_pct=0.01174, inl_pct=0.000731
-    row model_agreement, met on the schematic: 0.01174 % (at most 0.02) at tt
+    model tt: doublet_residue=0.005377, gbw_mhz=172.23, slew_v_us=33.19, gain=3.9997, transistor_err60_uv=10.951, err60_uv=44.206, agree_pct=0.00873, inl_pct=0.000731
+    row model_agreement, met on the schematic: 0.00873 % (at most 0.02) at tt
     row inl, met on the schematic: 0.000731 % (at most 0.05) at tt
-    row model_settle, met on the schematic: 56.276 uV (at most 200) at tt
+    row model_settle, met on the schematic: 44.206 uV (at most 200) at tt
     Not a sign-off. Schematic of lv_inv, lv_nand2, lv_nor3, lv_delay, tgate and 5 more; runs in build/record/ramp/model/spec
 
 ## results
