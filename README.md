@@ -138,9 +138,11 @@ line is its verdict, and only SIGNOFF PASS is signed off.
 | `make datasheet` | doc/datasheet.md and the results table of this file, from the sign-off runs |
 
 One bench at one corner runs with `signoff sim signoff/readout.toml BENCH --corner tt`. On a clean
-clone with 8 cores, `.ci/run` took 11.6 minutes with its installs, most of it in the two readout
-runs with their mismatch samples. `make crossings` took 9.3 minutes and `make mismatch` 12.1 minutes
-on 4 cores each.
+clone with 8 cores, `.ci/run` took 32.8 minutes with its installs, most of it in the two readout
+runs with their model benches, mismatch samples and planted faults. That is above the 30 minutes
+that CI aims at. In their latest runs `make crossings` took 10.4 minutes and `make mismatch` 17
+minutes on 4 cores each beside other runs, `make ramp` 14 minutes on one core, and `make fpn` about
+an hour on 7 cores.
 
 ## Contents
 

@@ -195,9 +195,14 @@ The loop gain at 1 kHz reads lower than the feedback factor times the OTA's gain
 against 3200 at tt), which has not been traced, so the model takes the gain-bandwidth from the loop
 above ten times its dominant pole. After the step the transistors' held output also drifts by about
 10 uV over the following microsecond at tt, which the model leaves out; the summing node's leakage
-(Design failures, 'Summing-node droop at the hot corners') is the likely cause. Long records made
-with the model are in record/ramp.md (a 1024-read ramp) and record/fpn.md (a 256-column
-fixed-pattern study).
+(Design failures, 'Summing-node droop at the hot corners') is the likely cause.
+
+Two records too long for CI are made with the model at tt on the extracted view. A 1024-read ramp
+over the full range gives an INL of 0.000731% of full scale and a DNL of -0.00004 steps
+(record/ramp.md, `make ramp`). A 256-column fixed-pattern study takes each column's offset and gain
+from 256 fixed-seed mismatch samples of the offset and settle benches and reads dark, half and full
+rows through the model. The column FPN is 99.7, 121.7 and 169.9 uV rms at the column line for the
+three rows (record/fpn.md, `make fpn`). It holds offset and gain mismatch only.
 
 ## Sequencer
 

@@ -6,7 +6,43 @@
 | run | folder | what was run |
 |---|---|---|
 | model | build/record/ramp/model | the tt parameters of the ramp record's model bench run on the extracted view, copied to build/record/fpn_256/parameters.txt |
+| samples | build/record/fpn_256/samples | `signoff sim signoff/readout.toml offset settle --corner tt --samples 256 -j 7 --out build/record/fpn_256/samples`, extracted view |
+| nominal | build/record/fpn_256/nominal.txt | benches/model_tb.sv in MODE 1, READS 3, with the tt parameters as they are |
+| columns | build/record/fpn_256/columns | the same read for each column, with OFFSET_MV from its sample's offset.offset_mv and CIN_CF scaled by its sample's settle.gain over the nominal model's gain |
 
-## failure
+Every model read is MODE 1 with READS 3, which gives a dark, a half and a full row (column swings 0, 50 and 100 mV), with SETTLE_NS 500 and STEP_NS 0.02. Column k takes sample k. Only tt on the extracted view was run. The model is noiseless, so the figures are fixed pattern only; the columns differ in offset and gain alone, and carry none of the loop's mismatch in bandwidth, slew or hold, nor any mismatch of the pixel or the column line.
 
-The record stopped: can't read "cores": no such variable
+## sign-off run
+
+    settle tt: before=0.40008, colbefore=1, after=0.80001, colafter=0.9, err60=1.0986e-05, tail=1.0925e-05, err60_uv=10.986, tail_uv=10.925, gain=3.9993, swing_mv=399.93
+    offset tt mismatch: held_v=0.39865..0.40061(sigma 0.000399), vref_v=0.4, offset_mv=-0.3365..0.15197(sigma 0.0997)
+    settle tt mismatch: before=0.3994..0.40066(sigma 0.000267), colbefore=1, after=0.79793..0.80174(sigma 0.000593), colafter=0.9, err60=1.0047e-05..2.2852e-05(sigma 1.66e-06), tail=9.9752e-06..1.2132e-05(sigma 4.32e-07), err60_uv=10.047..22.852(sigma 1.66), tail_uv=9.9752..12.132(sigma 0.432), gain=3.9781..4.0153(sigma 0.00542), swing_mv=397.81..401.53(sigma 0.542)
+    row settle_60ns, met on the schematic: 10.9863 uV (at most 200) at tt
+    row settle_tail, met on the schematic: 10.9251 uV (at most 40) at tt
+    row closed_loop_gain, met on the schematic: 3.99931 (at least 3.96, at most 4.04) at tt
+    row offset, met on the schematic: -0.3883247 mV (at least -1.5, at most 1.5) at tt, 3sigma of 256 samples; 2 values from -0.38832 to 0.21004
+    row settle_60ns_mismatch, met on the schematic: 22.8519 uV (at most 200) at tt sample 238; 256 values from 10.047 to 22.852
+    row closed_loop_gain_mismatch, met on the schematic: 3.9781 (at least 3.96, at most 4.04) at tt sample 82; 256 values from 3.9781 to 4.0153
+    row offset_extremes, met on the schematic: -0.3883247 mV (at least -1.5, at most 1.5) at tt, 3sigma of 256 samples; 2 values from -0.38832 to 0.21004
+    Not a sign-off. Schematic of bias, lv_inv, lv_delay, lv_nand2, level_shifter and 2 more; runs in build/record/fpn_256/samples/spec
+
+## results
+
+The samples are signoff's fixed-seed draw, seeds 1 to 256, with seed k for sample k; each column's figures are in build/record/fpn_256/columns.txt.
+The FPN is the standard deviation (over n - 1) of the held output over the 256 columns, divided by 4 to refer it to the column line.
+
+| row | column swing (mV) | mean held output (V) | nominal held output (V) | FPN at the column (uV rms) | run |
+|---|---|---|---|---|---|
+| dark | 0 | 0.399643 | 0.399711 | 99.74 | build/record/fpn_256/columns |
+| half | 50 | 0.599602 | 0.599694 | 121.71 | build/record/fpn_256/columns |
+| full | 100 | 0.799566 | 0.799683 | 169.89 | build/record/fpn_256/columns |
+
+| figure | mean | sigma | least | greatest | run |
+|---|---|---|---|---|---|
+| offset.offset_mv, residual offset at the column (mV) | -0.0891 | 0.0997 | -0.3365 | +0.1520 | build/record/fpn_256/samples/spec/offset |
+| settle.gain, closed-loop gain | 3.99923 | 0.00542 | 3.97810 | 4.01534 | build/record/fpn_256/samples/spec/settle |
+| model gain of the columns | 3.99923 | 0.00542 | 3.97810 | 4.01534 | build/record/fpn_256/columns |
+
+The nominal model's gain is 3.99972 (build/record/fpn_256/nominal.txt), against 3.99931 for the nominal transistor settle run (build/record/fpn_256/samples/spec/settle/tt). A column's model gain differs from its sample's settle.gain by 6.5e-07 at most.
+
+0 missed rows
