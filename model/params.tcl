@@ -354,11 +354,15 @@ proc params::transient {path vectors} {
 proc params::slew_deck {header netlist} {
     variable root
     set text [deck [file join $root benches settle.sp] $header $netlist]
-    set text [regsub -line {^vcolsrc .*$} $text \
-        {vcolsrc cols 0 pwl(0 1.0 {tstep} 1.0 {tstep+0.1n} 0.8 {tstep+300n} 0.8 {tstep+300.1n} 1.0)}]
-    set text [regsub -line {^rcol .*$} $text {rcol cols col 10}]
     set control ".control\nset num_threads=1\ntran 0.02n 1.1u 0 0.05n\nwrdata slew.txt v(out)\n.endc"
-    regsub {\.control.*\.endc} $text $control
+    foreach {pattern replacement} [list {(?n)^vcolsrc .*$} \
+        {vcolsrc cols 0 pwl(0 1.0 {tstep} 1.0 {tstep+0.1n} 0.8 {tstep+300n} 0.8 {tstep+300.1n} 1.0)} \
+        {(?n)^rcol .*$} {rcol cols col 10} {\.control.*\.endc} $control] {
+        if {[regsub $pattern $text $replacement text] != 1} {
+            error "slew: the settle deck has no single line for $pattern"
+        }
+    }
+    return $text
 }
 
 # what a command bench of the model needs from signoff and the machine; the first miss, or ""

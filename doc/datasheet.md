@@ -192,9 +192,10 @@ capacitor array for cin over cf.
 | Hold switch time constant (ns) | 0.1336 | 0.3557 | 0.2518 | 0.0893 |
 
 The loop gain at 1 kHz reads lower than the feedback factor times the OTA's gain (about 2400
-against 3200 at tt), which has not been traced, so the model takes the gain-bandwidth from the loop
-above ten times its dominant pole. After the step the transistors' held output also drifts by about
-10 uV over the following microsecond at tt, which the model leaves out; the summing node's leakage
+against 3000 to 3500 over the output range at tt in the model bench of the extracted run), which has not been traced, so the model
+takes the gain-bandwidth from the loop above ten times its dominant pole. After the step the
+transistors' held output also drifts by about 10 uV over the following microsecond at tt (the same
+run's settle overlay, the first figure below), which the model leaves out; the summing node's leakage
 (Design failures, 'Summing-node droop at the hot corners') is the likely cause.
 
 Two records too long for CI are made with the model at tt on the extracted view. A 1024-read ramp

@@ -68,7 +68,7 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Loop-gain fit of the model.** The first fit took the main loop above its dominant pole as an integrator with one pole-zero pair and a far pole. The pair landed on the rise of the loop above the crossing (zero 67 MHz, pole 89 MHz at tt), and the model settled without the transistors' overshoot, which reads up to 66 uV at 60 ns and decays in about 15 to 20 ns. Agreement at ss_hot read 0.0209% on the extracted view and 0.0225% on the schematic view against 0.02% (model bench runs at the four corners). The loop also carries a small doublet, 0.5 to 1.5% apart near 8 to 14 MHz, that the rise hides. A second pair in the fit found it on the extracted view but not on the schematic view at ss_hot, where both pairs settled on the rise. The fit now has both pairs and a free first pole, ends where the loop gain falls to 0.1, and weights the points below half the crossing ten times, which finds the doublet on both views at ss_hot (agreement 0.0024% there on the schematic view, from the same runs refitted). The tests fit a netlist with a known doublet, pair and far pole, and one with the doublet moved by 2. In the sign-off runs of this revision the agreement reads at most 0.0132% on the extracted view and 0.0104% on the schematic view, both at ff_hot. On the schematic view at ss_cold and ff_hot the fit still finds no slow doublet, and the model reads 4.4 and 8.1 uV at 60 ns against 28 and 33 uV on the transistors.
 
-**Slew of the model.** The largest rate of change between 0.45 and 0.75 V read 1675 V/us up, from the kick of a 0.1 ns column edge through cin and cf. The slew rates are now the mean rates from 0.5 to 0.7 V after a double full-scale step and back (61 and 33 V/us at tt). A hard limit then left the model's first 20 ns ahead of the transistors, whose time constant falls from about 7 to 5 ns as the input error shrinks. The model limits its rate softly, as the slew rate times the hyperbolic tangent of the linear rate over it.
+**Slew of the model.** The largest rate of change between 0.45 and 0.75 V read 1675 V/us up, from the kick of a 0.1 ns column edge through cin and cf. The slew rates are now the mean rates from 0.5 to 0.7 V after a double full-scale step and back (61 and 33 V/us at tt in the model bench of the extracted sign-off run). A hard limit then left the model's first 20 ns ahead of the transistors, whose time constant falls from about 7 to 5 ns as the input error shrinks. The model limits its rate softly, as the slew rate times the hyperbolic tangent of the linear rate over it.
 
 **Booster faults that left the settling alone.** A planted fault must move a figure of the model. A booster tail drawn 3.6 um wide in place of 36 um broke the operating point, so ota_dc found no working point at out 0.4 V and the model bench stopped. An input pair drawn 3.6 um wide lowered the OTA's gain to 78.3 dB at out 0.4 V but left the settling as it was, with 10.9 uV at 60 ns on the transistors and 10.3 uV on the model (model bench at tt on patched copies). The planted fault is M2 drawn 7 um long in place of 0.7 um, whose gate loads the NMOS-cascode booster ten times more: the transistors ring and read 13 mV at 60 ns, and the model 1.08 mV, so the row on the model's settling error catches it. In the fault runs of `make check` the model reads 380 to 5781 uV over the four corners on the extracted view and 251 to 4358 uV on the schematic view.
 
@@ -95,5 +95,7 @@ Each entry is a failure met while the channel was built, with its cause and the 
 **Greedy match in Tcl.** The loop-break rewrite put the new ports after the subcircuit's parameters, because a Tcl regular expression takes the greediness of its first quantifier for the whole expression. The .subckt line is now split into words.
 
 **Verilator library name.** vlnggen takes the library name from a .v argument only, and exits with status 0 when the build fails. The make rule writes a .v file that includes the sources, deletes the old library first and tests for the new one.
+
+**SystemVerilog keywords as names.** The first model and its bench named variables within, inside and before, which are SystemVerilog keywords, and Icarus stopped with syntax errors far from the cause. The names were changed.
 
 **Icarus and $isunknown.** Icarus 13 reported x for $isunknown applied to a function result that was 000000. The value is assigned to a variable before it is tested.
