@@ -21,6 +21,7 @@ readout: build layout
 test-units: build test-seq test-sizing test-layout layout-rules
 	tclsh tests/bench/test_loopgain.tcl
 	tclsh tests/bench/test_stab.tcl
+	tclsh tests/bench/test_slow_part.tcl
 	tclsh tests/model/test_params.tcl
 
 test: test-units check
