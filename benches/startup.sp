@@ -27,14 +27,14 @@ chold held 0 200f
 .ic v(vdd)=0
 .control
 set num_threads=1
-save vdd vbp vbn vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns out
+save vdd vbp vbn vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns out xota.bn_tailbias xota.bn_loadbias xota.bp_foldbias xota.bp_tailbias
 tran 1n 20u uic
 let supply = v(vdd)[length(v(vdd)) - 1]
 let t90 = -1
 meas tran t90 when v(vdd)=0.9*supply rise=1
 let names = 0
 let total = 0 * v(out)
-foreach net vbp vbn vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns out
+foreach net vbp vbn vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns out xota.bn_tailbias xota.bn_loadbias xota.bp_foldbias xota.bp_tailbias
   let final = v($net)[length(v($net)) - 1]
   let total = total + abs(v($net) - final) / 0.005
 end

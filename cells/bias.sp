@@ -4,9 +4,11 @@ xmn0 vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.53p ad=0.53p ps=4.06u pd=4
 xmn1 vbp vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 ua into the vbp diode
 xmp0 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.98p ad=0.98p ps=6.06u pd=6.06u ; 2 um fingers at 1.25 ua, the unit of m4-free pmos mirrors
 
-* long pmos reference for m4 and the n booster load
-xmn7 vbpl vbn vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2.5 ua
-xmp6 vbpl vbpl vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.94p ad=1.94p ps=10.06u pd=10.06u ; 4 um fingers at 1.25 ua, the length of m4
+* long pmos reference for m4
+* y's swing kicks vbpl through m4's own gate-drain capacitance, and at 2.5 ua the net recovered in
+* about 20 ns, which was the slow part of the held output. 5 ua halves that time.
+xmn7 vbpl vbn vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.53p ad=0.53p ps=4.06u pd=4.06u ; two units, 5 ua
+xmp6 vbpl vbpl vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=3.46p ad=3.46p ps=18.12u pd=18.12u ; 4 um fingers at 1.25 ua, the length of m4
 
 * short nmos reference for the n booster fold
 xmp7 vbns vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.98p ad=0.98p ps=6.06u pd=6.06u ; 2.5 ua

@@ -14,7 +14,7 @@ if {![info exists drawing]} {
 set ports {in out vdd vss vbp vbn vbnc vbpc vrefx vrefy vbpl vbns}
 set supplies {vdd vss}
 # inner nets that benches probe
-set probed {x y gn gp}
+set probed {x y gn gp bn_tailbias bn_loadbias bp_foldbias bp_tailbias}
 
 # devices
 # w is the total width in um, nf the number of fingers
@@ -29,29 +29,45 @@ device m2    nmos 24 0.7  12 out     gn    x       vss ;# wide for a low saturat
 device m3    pmos 40 0.4  16 out     gp    y       vdd ;# weak inversion for the margin at out 0.8 v
 device m4    pmos 88 1    22 y       vbpl  vdd     vdd ;# 22 vbpl unit fingers for about 26 ua
 
-device bn.mt pmos 36 0.5  18 bn_tail vbp   vdd     vdd ;# 18 vbp unit fingers, 22.5 ua
+device bn.mt pmos 36 0.5  18 bn_tail bn_tailbias vdd vdd ;# 18 tail fingers, 22.5 ua
 device bn.ma pmos 36 0.5  18 bn_fold x     bn_tail vdd ;# wide, so gm/id stays high
 device bn.mb pmos 36 0.5  18 vss     vrefx bn_tail vdd ;# matches bn.ma
 device bn.mf nmos 16 1    8  bn_fold vbns  vss     vss ;# eight vbns unit fingers
 device bn.mc nmos 8  0.3  4  gn      vbnc  bn_fold vss ;# short, fold node above 1.5 times p_x
-device bn.ml pmos 24 1    6  gn      vbpl  vdd     vdd ;# single source, reaches the m2 gate at 1.14 v
+device bn.ml pmos 24 1    6  gn      bn_loadbias vdd vdd ;# single source, reaches the m2 gate at 1.14 v
 
-device bp.mt nmos 6  2    6  bp_tail vbn   vss     vss ;# six vbn unit fingers, 15 ua
+device bp.mt nmos 6  2    6  bp_tail bp_tailbias vss vss ;# six tail fingers, 15 ua
 device bp.ma nmos 16 0.5  8  bp_fold y     bp_tail vss ;# gm sets the unity-gain frequency
 device bp.mb nmos 16 0.5  8  vdd     vrefy bp_tail vss ;# matches bp.ma
-device bp.mf pmos 24 0.5  12 bp_fold vbp   vdd     vdd ;# twelve vbp unit fingers
+device bp.mf pmos 24 0.5  12 bp_fold bp_foldbias vdd vdd ;# twelve fold fingers
 device bp.mc pmos 6  0.16 3  gp      vbpc  bp_fold vdd ;# 0.16 um keeps the loop margin at the fast cold crossing
-device bp.ml nmos 3  2    3  gp      vbn   vss     vss ;# single sink, reaches the m3 gate at 0.3 v
+device bp.ml nmos 3  2    3  gp      bp_tailbias vss vss ;# single sink, reaches the m3 gate at 0.3 v
+
+# own bias diodes of the boosters' swinging sources at 1.25 ua, each half unit two whole units in series
+device dnt   pmos 2    0.5 1 bn_tailbias bn_tailbias vdd     vdd ;# one vbp finger
+device snt1  nmos 1.05 2   1 bn_tailbias vbn  bn_tailsink  vss ;# 1.05 um for the drain-induced current of the shared feeds
+device snt2  nmos 1.05 2   1 bn_tailsink vbn  vss          vss
+device dnl   pmos 4    1   1 bn_loadbias bn_loadbias vdd     vdd ;# one vbpl finger
+device snl1  nmos 1.05 2   1 bn_loadbias vbn  bn_loadsink  vss
+device snl2  nmos 1.05 2   1 bn_loadsink vbn  vss          vss
+device dpf   pmos 2    0.5 1 bp_foldbias bp_foldbias vdd     vdd ;# one vbp finger
+device spf1  nmos 1.05 2   1 bp_foldbias vbn  bp_foldsink  vss
+device spf2  nmos 1.05 2   1 bp_foldsink vbn  vss          vss
+device dpt1  nmos 1    2   1 bp_tailbias bp_tailbias bp_taildiode vss ;# half a tail finger
+device dpt2  nmos 1    2   1 bp_taildiode bp_tailbias vss     vss
+device spt   pmos 1.75 0.5 1 bp_tailbias vbp  vdd          vdd ;# 1.75 um for the drain-induced current at its 0.8 v drop
 
 # rows from the bottom, ordered so that each booster's input pair sits next to the row of the
 # node it senses and of its fold devices: x, bn_fold, y and bp_fold each span two neighbouring rows
 # a braced pair is interdigitated abba, and each device in dummies gets a shorted finger at both ends
 set rows {
+    {snt1 snt2 snl1 snl2 spf1 spf2 dpt1 dpt2}
     {bn.mf bn.mc m1 m2}
     {bn.mt {bn.ma bn.mb}}
     {bp.ml {bp.ma bp.mb} bp.mt}
     {m3 bp.mc bp.mf}
     {bn.ml m4}
+    {dnt dnl dpf spt}
 }
 set dummies {m1}
 
