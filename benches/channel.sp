@@ -4,7 +4,6 @@ channel: whole channel with the sequencer, dark, half and full-scale rows
 .include $ROOT/cells/pixel.sp
 .include $ROOT/cells/ota.sp
 .include $ROOT/cells/cds.sp
-.include $ROOT/cells/channel.sp
 
 * pinned photodiode
 * The well's charge follows q = cwell min(v - vpin, 0), smoothed over vsoft. A linear capacitor
@@ -50,8 +49,14 @@ xdiode pd 0 pinned_diode
 ihalf pd 0 pulse(0 {iphoto} {start+2*row+chargeat} 1n 1n {qhalf/iphoto-1n} 1)
 ifull pd 0 pulse(0 {iphoto} {start+3*row+chargeat} 1n 1n {qfull/iphoto-1n} 1)
 
-* the channel with its 0.5 pF column and the ADC's 200 fF
-xch vpix vdd 0 pd col held vref iref rst tx sel az fb hold channel
+* the channel's blocks as in the channel cell, with its 0.5 pF column and the ADC's 200 fF
+xpixel vpix vdd 0 pd col rst tx sel pixel
+xsink col vbsn vbsc 0 column_sink
+xbias iref vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns bias
+xota sum out vdd 0 vbp iref vbnc vbpc vrefx vrefy vbpl vbns ota
+xcds col sum out held vref az fb hold gain1 gain0 vdd 0 vpix cds
+rg1 vdd gain1 2k
+rg0 gain0 0 2k
 ccol col 0 0.5p
 chold held 0 200f
 

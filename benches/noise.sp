@@ -17,6 +17,10 @@ eho hos 0 vdd 0 1
 raz azs az 2k
 rfb fbs fb 2k
 rho hos hold 2k
+vg1src g1s 0 {vdd}
+vg0src g0s 0 0
+rg1 g1s gain1 2k
+rg0 g0s gain0 2k
 
 * servo through 1 tohm holds out at 0.6 V in the amplify phase
 vtgt tgt 0 0.6
@@ -30,10 +34,11 @@ xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns bias
 xota sum out vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota
 * the boosted cascode has false operating points with a booster at a rail
 .nodeset v(xota.x)=0.15 v(xota.gn)=0.6 v(xota.gp)=0.5 v(sum)=0.36
-xcds col sum out held vref az fb hold vdd 0 vpix cds
+xcds col sum out held vref az fb hold gain1 gain0 vdd 0 vpix cds
 chold held 0 200f
 
-.options sparse
+* 10 tohm on every node gives the unused groups' floating plates an operating point, 0.1 pA/V
+.options sparse rshunt=1e13
 .control
 set num_threads=1
 let held_noise = -1

@@ -77,6 +77,10 @@ raz azs az 2k
 rfb fbs fb 2k
 rho hos hold 2k
 chold held 0 200f
+rg1 g1s gain1 2k
+rg0 g0s gain0 2k
+* 10 tohm on every node gives the unused groups' floating plates an operating point, 0.1 pA/V
+.options rshunt=1e13
 xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns bias
 * the boosted cascode has false operating points with a booster at a rail
 .nodeset v(xota.x)=0.15 v(xota.gn)=0.6 v(xota.gp)=0.5 v(sum)=0.5
@@ -103,11 +107,28 @@ vinj load drive dc 0 ac 1
 iinj 0 load dc 0 ac 0
 }
 
+# gain mode from the row's deck parameter, x4 when there is none
+set stab::gain 4
+if {[info exists env(SIGNOFF_GAIN)]} {
+    set stab::gain $env(SIGNOFF_GAIN)
+}
+
+# the two gain bits, the base-two logarithm of the gain
+proc gain_bits {gain} {
+    set bits [dict create 1 {0 0} 2 {0 1} 4 {1 0} 8 {1 1}]
+    set key [expr {int($gain)}]
+    if {![string is double -strict $gain] || $key != $gain || ![dict exists $bits $key]} {
+        error "stab: gain must be 1, 2, 4 or 8, not '$gain'"
+    }
+    lassign [dict get $bits $key] high low
+    return "vg1src g1s 0 [expr {$high ? {{vdd}} : 0}]\nvg0src g0s 0 [expr {$low ? {{vdd}} : 0}]"
+}
+
 set stab::loops [dict create \
-    main [list $stab::amplify "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold vdd 0 vpix cds"] \
-    az [list $stab::autozero "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold vdd 0 vpix cds"] \
-    boostn [list $stab::amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns drive load ota_stab\nxcds col sum outs held vref az fb hold vdd 0 vpix cds" gn] \
-    boostp [list $stab::amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns drive load ota_stab\nxcds col sum outs held vref az fb hold vdd 0 vpix cds" gp]]
+    main [list $stab::amplify "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold gain1 gain0 vdd 0 vpix cds"] \
+    az [list $stab::autozero "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold gain1 gain0 vdd 0 vpix cds"] \
+    boostn [list $stab::amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns drive load ota_stab\nxcds col sum outs held vref az fb hold gain1 gain0 vdd 0 vpix cds" gn] \
+    boostp [list $stab::amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns drive load ota_stab\nxcds col sum outs held vref az fb hold gain1 gain0 vdd 0 vpix cds" gp]]
 
 
 # one loop's deck, both injections, run and reduced to its loop gain
@@ -131,6 +152,7 @@ proc stab::loop_gain {loop folder header netlist ota} {
         puts $handle [break_at $ota $net]
     }
     puts $handle $stab::common
+    puts $handle [gain_bits $stab::gain]
     puts $handle $phase
     puts $handle $stab::injection
     puts $handle $circuit
@@ -176,6 +198,7 @@ if {[catch {ota_text [slurp $env(SIGNOFF_NETLIST)] [lindex $argv 0]} ota]} {
 }
 
 set failed 0
+set crossings [dict create]
 foreach loop [dict keys $stab::loops] {
     if {[catch {
         lassign [stab::loop_gain $loop $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $ota] gain
@@ -187,5 +210,13 @@ foreach loop [dict keys $stab::loops] {
     }
     puts [format "crossing_%s_mhz = %.2f" $loop [expr {$crossing / 1e6}]]
     puts [format "pm_%s_deg = %.2f" $loop $margin]
+    dict set crossings $loop $crossing
+}
+
+# booster crossings against the main loop's
+foreach loop {boostn boostp} {
+    if {[dict exists $crossings main] && [dict exists $crossings $loop]} {
+        puts [format "ratio_%s_main = %.2f" $loop [expr {[dict get $crossings $loop] / [dict get $crossings main]}]]
+    }
 }
 exit [expr {$failed > 0}]

@@ -17,10 +17,12 @@ ccol col 0 0.5p
 raz vdd az 2k
 rfb fb 0 2k
 rho hold 0 2k
+rg1 vdd gain1 2k
+rg0 gain0 0 2k
 
 xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns bias
 xota sum out vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota
-xcds col sum out held vref az fb hold vdd 0 vpix cds
+xcds col sum out held vref az fb hold gain1 gain0 vdd 0 vpix cds
 chold held 0 200f
 
 .options method=gear reltol=1e-4

@@ -1,48 +1,4 @@
-.subckt cds col sum out held vref az fb hold vdd vss vpix
-xcaps col sum fbp cds_caps
-
-* input buffers
-xbaz1 az az_b vdd vss lv_inv
-xbaz2 az_b a vdd vss lv_inv wn=1u wp=2u
-xbfb1 fb fb_b vdd vss lv_inv
-xbho1 hold hold_b vdd vss lv_inv
-
-* break-before-make gaps from the single release edge
-xd1 a a1 vdd vss lv_delay
-xd2 a1 a2 vdd vss lv_delay
-xd3 a2 a3 vdd vss lv_delay
-xnaz a a2 az_nand vdd vss lv_nand2
-xaz_on az_nand az_on vdd vss lv_inv wn=1u wp=2u
-xaz_onb az_on az_onb vdd vss lv_inv wn=1u wp=2u
-* shifters fall slower than they rise
-xd5 az_onb az_dl vdd vss lv_delay
-xlaz vpix vdd vss az_on az_hv level_shifter
-xldz vpix vdd vss az_dl az_dmy level_shifter
-* one gap later for the shifter delay
-xrs_onb a2 rs_onb vdd vss lv_inv
-xrs_on rs_onb rs_on vdd vss lv_inv
-xnfb fb_b a a3 fb_on vdd vss lv_nor3
-xfb_onb fb_on fb_onb vdd vss lv_inv wn=2u wp=4u
-xnho hold_b a a3 ho_nor vdd vss lv_nor3
-xho_on ho_nor ho_onb vdd vss lv_inv
-xho_onb2 ho_onb ho_on vdd vss lv_inv wn=1u wp=2u
-xho_dmy ho_on ho_dmy vdd vss lv_inv
-
-* switches
-* thick oxide, no gate leakage on sum
-xsaz out az_hv sum vss sg13_hv_nmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 8 kohm at ss_cold, least charge
-xdaz sum az_dmy sum vss sg13_hv_nmos w=0.165u l=0.6u as=0.0561p ad=0.0561p ps=1.01u pd=1.01u ; 0.55 of xsaz nulls the offset at tt
-* fbrst resets cf to vref, nmos side conducts at 0.4 V
-xsrs fbp vref rs_on rs_onb vdd vss tgate wn=1u lenn=0.3u wp=0.5u lenp=0.13u
-* fb at 2 kohm over 0.4 to 0.8 V at ss_cold
-xsfb out fbp fb_on fb_onb vdd vss tgate wn=9u lenn=0.3u wp=9u lenp=0.13u
-* hold at 3 kohm over 0.4 to 0.8 V at ss_cold
-xsho out held ho_on ho_onb vdd vss tgate wn=6u lenn=0.3u wp=6u lenp=0.13u
-xdho held held ho_dmy ho_on vdd vss tgate wn=3u lenn=0.3u wp=3u lenp=0.13u
-
-* wire estimates
-cw_sum sum vss 10f
-cw_fb fbp vss 5f
-cw_out out vss 10f
-cw_held held vss 5f
+.subckt cds col sum out held vref az fb hold gain1 gain0 vdd vss vpix
+xcaps col sum fbp sb sc sd cds_caps
+xswitches sum out held vref fbp sb sc sd az fb hold gain1 gain0 vdd vss vpix cds_switches
 .ends

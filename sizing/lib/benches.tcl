@@ -302,7 +302,9 @@ proc bench::autozero {folder corner ota boosters} {
         "chold held 0 200f"
         "vprobe out outr dc 0 ac 0"
         "iprobe 0 outr dc 0 ac 0"
-        "xcds col in outr held vref az fb hold vdd 0 vpix cds"
+        "vgain1 gain1 0 {vdd}"
+        "vgain0 gain0 0 0"
+        "xcds col in outr held vref az fb hold gain1 gain0 vdd 0 vpix cds"
     } \n]\n
     append text "[ota_instance ota_bench $ota]\n[nodesets 0]\n"
     append text ".control\nset num_threads=1\nop\n[node_probes {in out}]\n"
