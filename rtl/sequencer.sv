@@ -1,12 +1,14 @@
 module sequencer (
   input  logic clk,
   input  logic rst_n,
+  input  logic [1:0] gain_in,
   output logic rst,
   output logic tx,
   output logic sel,
   output logic az,
   output logic fb,
-  output logic hold
+  output logic hold,
+  output logic [1:0] gain
 );
 
   localparam int unsigned ROW_CLOCKS = 65;
@@ -44,6 +46,16 @@ module sequencer (
       hold <= count_next >= 7'd25 && count_next <= 7'd62;
       tx   <= count_next >= 7'd38 && count_next <= 7'd47;
     end
+  end
+
+  // gain register
+  // gain_in is taken on the edge that opens the reset phase, so a change
+  // never lands inside a read. The reset value is x4.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      gain <= 2'b10;
+    else if (count_next == 7'd0)
+      gain <= gain_in;
   end
 
 endmodule

@@ -1,20 +1,23 @@
-// d_cosim maps vector bits msb first: din[1] is the first input of the
-// instance and dout[5] the first output.
+// d_cosim maps vector bits msb first: din[3] is the first input of the
+// instance and dout[7] the first output.
 module sequencer_cosim (
-  input  logic [1:0] din,
-  output logic [5:0] dout
+  input  logic [3:0] din,
+  output logic [7:0] dout
 );
 
-  // din = {clk, rst_n}, dout = {rst, tx, sel, az, fb, hold}
+  // din = {clk, rst_n, gain_in[1], gain_in[0]}
+  // dout = {rst, tx, sel, az, fb, hold, gain[1], gain[0]}
   sequencer core (
-    .clk  (din[1]),
-    .rst_n(din[0]),
-    .rst  (dout[5]),
-    .tx   (dout[4]),
-    .sel  (dout[3]),
-    .az   (dout[2]),
-    .fb   (dout[1]),
-    .hold (dout[0])
+    .clk    (din[3]),
+    .rst_n  (din[2]),
+    .gain_in(din[1:0]),
+    .rst    (dout[7]),
+    .tx     (dout[6]),
+    .sel    (dout[5]),
+    .az     (dout[4]),
+    .fb     (dout[3]),
+    .hold   (dout[2]),
+    .gain   (dout[1:0])
   );
 
 endmodule

@@ -11,7 +11,15 @@ vrst_n rst_n_src 0 pwl(0 0 50n 0 50.5n {vdd})
 rrst_n rst_n_src rst_n 100
 crst_n rst_n 0 20f
 
-xseq clk rst_n rst tx sel az fb hold vdd sequencer_drive
+* gain_in at x2 through reset, so the first row takes it, then x4 from inside the first read
+vgin1 gin1_src 0 pwl(0 0 1000n 0 1000.5n {vdd})
+vgin0 gin0_src 0 pwl(0 {vdd} 1000n {vdd} 1000.5n 0)
+rgin1 gin1_src gin1 100
+rgin0 gin0_src gin0 100
+cgin1 gin1 0 20f
+cgin0 gin0 0 20f
+
+xseq clk rst_n gin1 gin0 rst tx sel az fb hold gain1 gain0 vdd sequencer_drive
 
 crst rst 0 20f
 ctx tx 0 20f
@@ -19,11 +27,13 @@ csel sel 0 20f
 caz az 0 20f
 cfb fb 0 20f
 chold hold 0 20f
+cgain1 gain1 0 20f
+cgain0 gain0 0 20f
 
 .options noacct
 .control
 set num_threads=1
-save vdd clk rst_n rst tx sel az fb hold
+save vdd clk rst_n rst tx sel az fb hold gain1 gain0
 tran 20p 2700n
 
 let supply = mean(v(vdd))
@@ -34,14 +44,14 @@ let failures = 0
 
 * edge table: signal, direction, occurrence, count of clocks since release
 * Three clock edges fall inside reset, so count k is clock rise k + 4.
-set sigs = ( sel rst rst rst rst az az az az fb fb fb fb hold hold hold hold tx tx tx tx )
-set dirs = ( rise rise fall rise fall rise fall rise fall rise fall rise fall rise fall rise fall rise fall rise fall )
-set names = ( sel_rise1_ns rst_rise1_ns rst_fall1_ns rst_rise2_ns rst_fall2_ns az_rise1_ns az_fall1_ns az_rise2_ns az_fall2_ns fb_rise1_ns fb_fall1_ns fb_rise2_ns fb_fall2_ns hold_rise1_ns hold_fall1_ns hold_rise2_ns hold_fall2_ns tx_rise1_ns tx_fall1_ns tx_rise2_ns tx_fall2_ns )
-compose occ values 1 1 1 2 2 1 1 2 2 1 1 2 2 1 1 2 2 1 1 2 2
-compose clock values 0 0 10 65 75 0 25 65 90 25 65 90 130 25 63 90 128 38 48 103 113
+set sigs = ( sel rst rst rst rst az az az az fb fb fb fb hold hold hold hold tx tx tx tx gain1 gain0 gain1 gain0 )
+set dirs = ( rise rise fall rise fall rise fall rise fall rise fall rise fall rise fall rise fall rise fall rise fall fall rise rise fall )
+set names = ( sel_rise1_ns rst_rise1_ns rst_fall1_ns rst_rise2_ns rst_fall2_ns az_rise1_ns az_fall1_ns az_rise2_ns az_fall2_ns fb_rise1_ns fb_fall1_ns fb_rise2_ns fb_fall2_ns hold_rise1_ns hold_fall1_ns hold_rise2_ns hold_fall2_ns tx_rise1_ns tx_fall1_ns tx_rise2_ns tx_fall2_ns gain1_fall1_ns gain0_rise1_ns gain1_rise2_ns gain0_fall1_ns )
+compose occ values 1 1 1 2 2 1 1 2 2 1 1 2 2 1 1 2 2 1 1 2 2 1 1 2 1
+compose clock values 0 0 10 65 75 0 25 65 90 25 65 90 130 25 63 90 128 38 48 103 113 0 0 65 65
 
 let i = 0
-repeat 21
+repeat 25
   let j = i + 1
   set sig = $sigs[$&j]
   set dir = $dirs[$&j]
@@ -68,14 +78,30 @@ repeat 21
   let i = i + 1
 end
 
-* every output low while rst_n is low
-foreach sig rst tx sel az fb hold
+* every output low while rst_n is low, but gain at its reset value 10
+foreach sig rst tx sel az fb hold gain0
   let v_max = -1
   meas tran v_max max v($sig) from=0 to=64n
   if v_max < 0 | v_max > 0.1*supply
     echo "*** FAILURE: $sig not low during reset"
     let failures = failures + 1
   end
+end
+let gain1_min = -1
+meas tran gain1_min min v(gain1) from=10n to=64n
+if gain1_min < 0.9*supply
+  echo "*** FAILURE: gain1 not high during reset"
+  let failures = failures + 1
+end
+
+* gain moves on those two edges alone, after gain1 has risen from the bridge's start
+let gain1_extra = -1
+let gain0_extra = -1
+meas tran gain1_extra when v(gain1)=$&half cross=4
+meas tran gain0_extra when v(gain0)=$&half cross=3
+if gain1_extra > 0 | gain0_extra > 0
+  echo "*** FAILURE: gain moves more than twice"
+  let failures = failures + 1
 end
 
 * sel held at the supply through both rows

@@ -6,7 +6,9 @@ module sequencer_tb;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
+  logic [1:0] gain_in = 2'b01;
   logic rst, tx, sel, az, fb, hold;
+  logic [1:0] gain;
 
   int unknowns = 0;
   int failures = 0;
@@ -14,12 +16,14 @@ module sequencer_tb;
   sequencer dut (
     .clk  (clk),
     .rst_n(rst_n),
+    .gain_in(gain_in),
     .rst  (rst),
     .tx   (tx),
     .sel  (sel),
     .az   (az),
     .fb   (fb),
-    .hold (hold)
+    .hold (hold),
+    .gain (gain)
   );
 
   always #10 clk = ~clk;
@@ -36,30 +40,50 @@ module sequencer_tb;
   task automatic check_low(input string when);
     logic [5:0] now;
     now = outputs();
-    if ($isunknown(now)) begin
+    if ($isunknown(now) || $isunknown(gain)) begin
       unknowns++;
-      $display("unknown output %b %s", now, when);
+      $display("unknown output %b, gain %b %s", now, gain, when);
     end else if (now !== 6'b0) begin
       failures++;
       $display("output %b not low %s", now, when);
+    end else if (gain !== 2'b10) begin
+      failures++;
+      $display("gain %b, not its reset value 10, %s", gain, when);
     end
   endtask
+
+  // gain_in steps every 11 clocks, so it changes inside reads as well
+  function automatic logic [1:0] gain_for(input int k, input int offset);
+    return 2'(k / 11 + offset);
+  endfunction
 
   // edge counts, one hex digit an output in the order of phase()
   logic [23:0] rises;
   logic [23:0] falls;
 
   // check each clock against the table and count the edges
-  task automatic run_rows(input int clocks);
+  // gain must follow gain_in at the first clock of a row and hold for the rest of it
+  task automatic run_rows(input int clocks, input int offset);
     logic [5:0] previous;
     logic [5:0] now;
+    logic [1:0] want_gain;
     previous = outputs();
+    want_gain = gain;
     rises = '0;
     falls = '0;
     for (int k = 0; k < clocks; k++) begin
+      gain_in = gain_for(k, offset);
+      if (k % ROW == 0) want_gain = gain_in;
       @(posedge clk);
       #1;
       now = outputs();
+      if ($isunknown(gain)) begin
+        unknowns++;
+        $display("unknown gain %b at clock %0d", gain, k);
+      end else if (gain !== want_gain) begin
+        failures++;
+        $display("gain %b at clock %0d, expected %b", gain, k, want_gain);
+      end
       if ($isunknown(now)) begin
         unknowns++;
         $display("unknown output %b at clock %0d", now, k);
@@ -72,6 +96,7 @@ module sequencer_tb;
         if (now[b] === 1'b0 && previous[b] === 1'b1) falls[4*b +: 4] += 4'd1;
       end
       previous = now;
+      @(negedge clk);
     end
   endtask
 
@@ -92,7 +117,7 @@ module sequencer_tb;
 
     // two rows from release
     @(negedge clk) rst_n = 1'b1;
-    run_rows(2 * ROW);
+    run_rows(2 * ROW, 3);
     check_edges(24'h221222, 24'h220212);
 
     // reset during transfer clears every output at once
@@ -104,7 +129,7 @@ module sequencer_tb;
 
     // restart at count 0
     @(negedge clk) rst_n = 1'b1;
-    run_rows(30);
+    run_rows(30, 1);
     check_edges(24'h101111, 24'h100100);
 
     $display("unknowns = %0d", unknowns);
