@@ -45,7 +45,8 @@ xsrs fbp vref rs_on rs_onb vdd vss tgate wn=1u lenn=0.3u wp=0.5u lenp=0.13u
 xsfb out fbp fb_on fb_onb vdd vss tgate wn=9u lenn=0.3u wp=9u lenp=0.13u
 * hold at 3 kohm over 0.4 to 0.8 V at ss_cold
 xsho out held ho_on ho_onb vdd vss tgate wn=6u lenn=0.3u wp=6u lenp=0.13u
-xdho held held ho_dmy ho_on vdd vss tgate wn=3u lenn=0.3u wp=3u lenp=0.13u
+* dummy nmos 3.08 um, a little over half, nulls the hold pedestal between x1 and x4
+xdho held held ho_dmy ho_on vdd vss tgate wn=3.08u lenn=0.3u wp=3u lenp=0.13u
 
 * gain switches, static hv nmos from vpix so an unused group floats behind thick oxide
 * widths follow the group, 1.6k, 0.8k and 0.4 kohm at ss_cold, each pole near 2 GHz
