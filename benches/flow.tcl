@@ -44,6 +44,7 @@ set work [file normalize [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DI
 set results [file join $work results ihp-sg13g2 sequencer base]
 set logs [file join $work logs ihp-sg13g2 sequencer base]
 set lib [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
+set rtl [file normalize [file join [file dirname [info script]] .. rtl sequencer.sv]]
 
 # stock flow from scratch
 # Results of an earlier run are removed first, because make would keep them
@@ -86,9 +87,40 @@ foreach net [[ord::get_db_block] getNets] {
 }
 puts "unrouted = $unrouted"
 puts "antennas = [check_antennas]"
+set ports {}
+foreach term [[ord::get_db_block] getBTerms] {
+    if {[$term getSigType] ni {POWER GROUND}} {
+        lappend ports [$term getName]
+    }
+}
+puts "ports = $ports"
 }]]
 set unrouted [read_figure $output {^unrouted = (\d+)$} "unrouted net count"]
 set antennas [read_figure $output {^antennas = (\d+)$} "antenna count"]
+
+# every port of the RTL must reach the routed block, bit by bit
+if {![regexp -line {^ports = (.*)$} $output -> routed]} {
+    fail "no port list was read"
+}
+set handle [open $rtl]
+set text [read $handle]
+close $handle
+set ports {}
+foreach {all msb name} [regexp -all -inline {(?:input|output)\s+logic\s*(?:\[(\d+):0\])?\s*(\w+)} $text] {
+    if {$msb eq ""} {
+        lappend ports $name
+    } else {
+        for {set bit 0} {$bit <= $msb} {incr bit} {
+            lappend ports "$name\[$bit\]"
+        }
+    }
+}
+if {[llength $ports] == 0} {
+    fail "no port was read from $rtl"
+}
+if {[join [lsort $ports]] ne [join [lsort $routed]]} {
+    fail "the routed ports are [join [lsort $routed]], the RTL's [join [lsort $ports]]"
+}
 
 # timing, one corner at a time with a 5% derate
 set slacks {}
@@ -110,7 +142,7 @@ report_worst_slack -min -digits 4
 }
 set worst [lsort -real -stride 2 -index 1 $slacks]
 
-puts "flow: drc $drc, antennas $antennas, unrouted nets $unrouted"
+puts "flow: [llength $ports] ports, drc $drc, antennas $antennas, unrouted nets $unrouted"
 set items {}
 foreach {check slack} $slacks {
     lappend items [format "%s %.3f" $check $slack]
