@@ -6,6 +6,7 @@ module model_tb #(
   parameter real POLE2_MHZ,
   parameter real SLEW_UP_V_US, SLEW_DOWN_V_US,
   parameter real OFFSET_MV, AZ_LEVEL_V, FEEDBACK, CIN_CF, HOLD_NS, VDD_V,
+  parameter real FEEDBACK_X1, FEEDBACK_X2, FEEDBACK_X8, CIN_CF_X1, CIN_CF_X2, CIN_CF_X8,
   parameter real COL_TAU_NS,
   parameter real RESET_V = 1.0,
   parameter real SWING_V = 0.1,
@@ -20,6 +21,7 @@ module model_tb #(
   logic az = 1'b1;
   logic fb = 1'b0;
   logic hold = 1'b0;
+  logic [1:0] gain = 2'b10;
   real source = RESET_V;
   real col = RESET_V;
   real vref = VREF_V;
@@ -30,9 +32,11 @@ module model_tb #(
     .GBW_MHZ(GBW_MHZ), .DOUBLET_ZERO_MHZ(DOUBLET_ZERO_MHZ), .DOUBLET_POLE_MHZ(DOUBLET_POLE_MHZ),
     .HIGH_ZERO_MHZ(HIGH_ZERO_MHZ), .HIGH_POLE_MHZ(HIGH_POLE_MHZ), .POLE2_MHZ(POLE2_MHZ), .SLEW_UP_V_US(SLEW_UP_V_US), .SLEW_DOWN_V_US(SLEW_DOWN_V_US),
     .OFFSET_MV(OFFSET_MV), .AZ_LEVEL_V(AZ_LEVEL_V), .FEEDBACK(FEEDBACK), .CIN_CF(CIN_CF),
+    .FEEDBACK_X1(FEEDBACK_X1), .FEEDBACK_X2(FEEDBACK_X2), .FEEDBACK_X8(FEEDBACK_X8),
+    .CIN_CF_X1(CIN_CF_X1), .CIN_CF_X2(CIN_CF_X2), .CIN_CF_X8(CIN_CF_X8),
     .HOLD_NS(HOLD_NS), .VDD_V(VDD_V), .STEP_NS(STEP_NS)
   ) dut (
-    .az(az), .fb(fb), .hold(hold), .col(col), .vref(vref), .out(out), .held(held), .sum(sum)
+    .az(az), .fb(fb), .hold(hold), .gain(gain), .col(col), .vref(vref), .out(out), .held(held), .sum(sum)
   );
 
   // column line, one pole from the bench source through 2 kohm into the line and cin

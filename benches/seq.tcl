@@ -51,6 +51,9 @@ if {[catch {
 }
 set bench_failures [count $log failures]
 
+foreach {mode ratio beta} {x1 cin_cf_x1 feedback_x1 x2 cin_cf_x2 feedback_x2 x4 cin_cf feedback x8 cin_cf_x8 feedback_x8} {
+    puts [format "seq: %s: cin over cf %.5f, feedback factor %.4f" $mode [dict get $p $ratio] [dict get $p $beta]]
+}
 foreach line [split $log \n] {
     if {[regexp {^(row|miss) } $line]} {
         puts "seq: $line"

@@ -6,15 +6,17 @@ module sequencer_model_tb #(
   parameter real POLE2_MHZ,
   parameter real SLEW_UP_V_US, SLEW_DOWN_V_US,
   parameter real OFFSET_MV, AZ_LEVEL_V, FEEDBACK, CIN_CF, HOLD_NS, VDD_V,
+  parameter real FEEDBACK_X1, FEEDBACK_X2, FEEDBACK_X8, CIN_CF_X1, CIN_CF_X2, CIN_CF_X8,
   parameter real COL_TAU_NS
 );
 
-  localparam int ROWS = 4;
+  localparam int ROWS = 8;
   localparam int ROW_CLOCKS = 65;
   localparam real RESET_V = 1.0;
   localparam real VREF_V = 0.4;
-  // 0.05% of the 0.4 V output full scale
-  localparam real TOLERANCE_V = 0.0005 * 0.4;
+  localparam real OUTPUT_SPAN_V = 0.4;
+  // 0.05% of the output full scale
+  localparam real TOLERANCE_V = 0.0005 * OUTPUT_SPAN_V;
 
   // phases of a row, in order, and the two states outside a row
   localparam int IDLE = 0;
@@ -58,13 +60,66 @@ module sequencer_model_tb #(
     endcase
   endfunction
 
-  // dark, half, full, then dark again after the full row
-  function automatic real swing_of(input int k);
+  // rows: x4 from reset, then x8, x2, x1 and x4 again, each mode read from its first row
+  function automatic logic [1:0] mode_of(input int k);
     case (k)
-      1:       return 0.05;
-      2:       return 0.1;
-      default: return 0.0;
+      0, 1:    return 2'b10;
+      2, 3:    return 2'b11;
+      4:       return 2'b01;
+      5, 6:    return 2'b00;
+      default: return 2'b10;
     endcase
+  endfunction
+
+  // share of the mode's column full scale in each row
+  function automatic real share_of(input int k);
+    case (k)
+      1, 2, 4, 5: return 1.0;
+      3, 7:       return 0.5;
+      default:    return 0.0;
+    endcase
+  endfunction
+
+  // phase of row k in which gain_in moves to the mode of row k + 1
+  localparam int AT_RESET = 0;
+  localparam int AT_TRANSFER = 1;
+  localparam int AT_HOLD = 2;
+
+  function automatic int change_of(input int k);
+    case (k)
+      3:       return AT_HOLD;
+      4, 6:    return AT_RESET;
+      default: return AT_TRANSFER;
+    endcase
+  endfunction
+
+  function automatic int gain_of(input logic [1:0] mode);
+    return 1 << mode;
+  endfunction
+
+  function automatic real swing_of(input int k);
+    return share_of(k) * OUTPUT_SPAN_V / gain_of(mode_of(k));
+  endfunction
+
+  function automatic real feedback_of(input logic [1:0] mode);
+    case (mode)
+      2'b00:   return FEEDBACK_X1;
+      2'b01:   return FEEDBACK_X2;
+      2'b11:   return FEEDBACK_X8;
+      default: return FEEDBACK;
+    endcase
+  endfunction
+
+  // held output of row k
+  // The step falls short of the mode's gain by the static loop error, 1/(A beta) with the
+  // OTA's mid-range gain. At x8 that is about 210 uV on a full-scale row, more than the
+  // tolerance, so it is taken out here.
+  function automatic real expected_of(input int k);
+    real gain;
+    real loop;
+    gain = gain_of(mode_of(k));
+    loop = 10.0 ** (GAIN_MID_DB / 20.0) * feedback_of(mode_of(k));
+    return VREF_V + gain * (OFFSET_MV * 1e-3 + swing_of(k) * (1.0 - 1.0 / loop));
   endfunction
 
   function automatic bit near(input real a, input real b);
@@ -72,14 +127,16 @@ module sequencer_model_tb #(
   endfunction
 
   function automatic string label_of(input int k);
-    real swing;
-    swing = swing_of(k);
-    return swing == 0.0 ? "dark" : (swing < 0.075 ? "half" : "full");
+    string scale;
+    scale = share_of(k) == 0.0 ? "dark" : (share_of(k) < 1.0 ? "half" : "full");
+    return $sformatf("x%0d, %s", gain_of(mode_of(k)), scale);
   endfunction
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
+  logic [1:0] gain_in = mode_of(0);
   logic rst, tx, sel, az, fb, hold;
+  logic [1:0] gain;
 
   real source = RESET_V;
   real col = RESET_V;
@@ -87,7 +144,8 @@ module sequencer_model_tb #(
   real out, held, sum;
 
   sequencer control (
-    .clk(clk), .rst_n(rst_n), .rst(rst), .tx(tx), .sel(sel), .az(az), .fb(fb), .hold(hold)
+    .clk(clk), .rst_n(rst_n), .gain_in(gain_in), .rst(rst), .tx(tx), .sel(sel), .az(az), .fb(fb),
+    .hold(hold), .gain(gain)
   );
 
   readout #(
@@ -95,9 +153,11 @@ module sequencer_model_tb #(
     .GBW_MHZ(GBW_MHZ), .DOUBLET_ZERO_MHZ(DOUBLET_ZERO_MHZ), .DOUBLET_POLE_MHZ(DOUBLET_POLE_MHZ),
     .HIGH_ZERO_MHZ(HIGH_ZERO_MHZ), .HIGH_POLE_MHZ(HIGH_POLE_MHZ), .POLE2_MHZ(POLE2_MHZ), .SLEW_UP_V_US(SLEW_UP_V_US), .SLEW_DOWN_V_US(SLEW_DOWN_V_US),
     .OFFSET_MV(OFFSET_MV), .AZ_LEVEL_V(AZ_LEVEL_V), .FEEDBACK(FEEDBACK), .CIN_CF(CIN_CF),
+    .FEEDBACK_X1(FEEDBACK_X1), .FEEDBACK_X2(FEEDBACK_X2), .FEEDBACK_X8(FEEDBACK_X8),
+    .CIN_CF_X1(CIN_CF_X1), .CIN_CF_X2(CIN_CF_X2), .CIN_CF_X8(CIN_CF_X8),
     .HOLD_NS(HOLD_NS), .VDD_V(VDD_V)
   ) dut (
-    .az(az), .fb(fb), .hold(hold), .col(col), .vref(vref), .out(out), .held(held), .sum(sum)
+    .az(az), .fb(fb), .hold(hold), .gain(gain), .col(col), .vref(vref), .out(out), .held(held), .sum(sum)
   );
 
   always #10 clk = ~clk;
@@ -107,12 +167,19 @@ module sequencer_model_tb #(
   int row = -1;
   always #0.01 col = col + KC * (source - col);
 
+  // gain_in moves during a row, and the sequencer must take it at the next row alone
   always @(posedge rst) begin
     row++;
     source = RESET_V;
+    if (change_of(row) == AT_RESET) #3 gain_in = mode_of(row + 1);
   end
 
-  always @(posedge tx) source = RESET_V - swing_of(row);
+  always @(posedge tx) begin
+    source = RESET_V - swing_of(row);
+    if (change_of(row) == AT_TRANSFER) gain_in = mode_of(row + 1);
+  end
+
+  always @(negedge hold) if (row >= 0 && change_of(row) == AT_HOLD) gain_in = mode_of(row + 1);
 
   // misses
   int failures = 0;
@@ -145,6 +212,7 @@ module sequencer_model_tb #(
   // as the end of the row that the edge closes.
   logic [5:0] now;
   logic [5:0] last = 6'b0;
+  logic [1:0] last_gain = 2'b10;
   int phase = IDLE;
   int run = 0;
   int row_start = -1;
@@ -162,6 +230,12 @@ module sequencer_model_tb #(
     #1;
     clock++;
     now = {rst, tx, sel, az, fb, hold};
+
+    if ($isunknown(gain))
+      miss($sformatf("gain %b unknown", gain));
+    else if (gain !== last_gain && !(rst === 1'b1 && !last[5]))
+      miss($sformatf("gain moved from %b to %b outside the start of a reset phase", last_gain, gain));
+    last_gain = gain;
 
     if ($isunknown(now)) begin
       miss($sformatf("outputs %b unknown, {rst tx sel az fb hold}", now));
@@ -186,6 +260,8 @@ module sequencer_model_tb #(
         end
         row_start = clock;
         released = 1'b0;
+        if (row < ROWS && gain !== mode_of(row))
+          miss($sformatf("row %0d opened with gain %b, not %b", row, gain, mode_of(row)));
       end
 
       if (!tx && last[4]) tx_fall = clock;
@@ -200,7 +276,7 @@ module sequencer_model_tb #(
         else if (clock - tx_fall < clocks_of(SETTLE))
           miss($sformatf("row %0d: hold released %0d clocks after tx fell, fewer than %0d",
                          row, clock - tx_fall, clocks_of(SETTLE)));
-        expected = VREF_V + 4.0 * (swing_of(row) + OFFSET_MV * 1e-3);
+        expected = expected_of(row);
         $display("row %0d (%s): held %.6f V, expected %.6f V", row, label_of(row), held, expected);
         if (!near(held, expected))
           miss($sformatf("row %0d (%s): held %.0f uV off", row, label_of(row), (held - expected) * 1e6));

@@ -28,13 +28,19 @@ proc params::deck {path header netlist {extra ""}} {
     join $out \n
 }
 
+# ngspice runs in the run's folder, where a deck's own wrdata with a bare file name lands
 proc params::run {folder name text} {
+    set folder [file normalize $folder]
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
     puts $handle $text
     close $handle
     set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$failed} {
         error "ngspice failed on $name: $message"
     }
     set text [slurp $log]
@@ -262,7 +268,9 @@ proc params::feedback {voltage_run frequency} {
     error "sweep ends below [format %g $frequency] Hz"
 }
 
-# Cin and Cf of the array in farads, from the netlist
+# capacitance of cin and of each feedback group in farads, from the array in a netlist
+# Lumped capacitors count as they are and cap_cmim instances by area and edge, so a
+# schematic and an extracted array read alike. Any other pair of nodes is left out.
 proc params::capacitors {netlist} {
     set lines [split [string map {"\n+" " "} [slurp $netlist]] \n]
     set start [lsearch -regexp -nocase $lines {^\s*\.subckt\s+cds_caps(\s|$)}]
@@ -270,26 +278,57 @@ proc params::capacitors {netlist} {
         error "the netlist holds no cds_caps"
     }
     set end [lsearch -start $start -regexp -nocase $lines {^\s*\.ends}]
-    set cin 0.0
-    set cf 0.0
+    if {$end < 0} {
+        error "cds_caps has no .ends"
+    }
+    set pairs {{col sum} cin {fbp sum} a {fbp sb} b {fbp sc} c {fbp sd} d}
+    set result [dict create cin 0.0 a 0.0 b 0.0 c 0.0 d 0.0]
     foreach line [lrange $lines $start+1 $end-1] {
+        regsub {;.*$} $line "" line
         set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 4} continue
         set pair [lsort [lrange $words 1 2]]
-        set value ""
-        if {[lsearch -exact $words cap_cmim] >= 0
-                && [regexp {w=([0-9.]+)u} $line -> w] && [regexp {l=([0-9.]+)u} $line -> l]} {
-            set value [expr {1.5e-15 * $w * $l + 0.04e-15 * 2.0 * ($w + $l)}]
-        } elseif {[regexp -nocase {^c} [lindex $words 0]]} {
+        if {![dict exists $pairs $pair]} continue
+        set group [dict get $pairs $pair]
+        if {[string match -nocase x* [lindex $words 0]] && [lsearch -exact -nocase $words cap_cmim] >= 0} {
+            set size [dict create m 1]
+            foreach word [lrange $words 3 end] {
+                if {[regexp -nocase {^(w|l|m)=(\S+)$} $word -> key value]} {
+                    dict set size [string tolower $key] [spice_number $value]
+                }
+            }
+            if {![dict exists $size w] || ![dict exists $size l]} {
+                error "cds_caps: cap_cmim without w and l: $line"
+            }
+            set w [expr {[dict get $size w] * 1e6}]
+            set l [expr {[dict get $size l] * 1e6}]
+            set value [expr {[dict get $size m] * (1.5e-15 * $w * $l + 0.04e-15 * 2.0 * ($w + $l))}]
+        } elseif {[string match -nocase c* [lindex $words 0]]} {
             set value [spice_number [lindex $words 3]]
+        } else {
+            continue
         }
-        if {$value eq ""} continue
-        if {$pair eq {col sum}} { set cin [expr {$cin + $value}] }
-        if {$pair eq {fb sum}} { set cf [expr {$cf + $value}] }
+        dict set result $group [expr {[dict get $result $group] + $value}]
     }
-    if {$cin <= 0.0 || $cf <= 0.0} {
-        error "cds_caps: no capacitor between sum and col or fb"
+    foreach {pair group} $pairs {
+        if {[dict get $result $group] <= 0.0} {
+            error "cds_caps: no capacitor between [join $pair { and }]"
+        }
     }
-    list $cin $cf
+    return $result
+}
+
+# Cin over Cf in each mode, from the groups that the mode connects
+proc params::ratios {groups} {
+    set result {}
+    foreach {mode members} {x1 {a b c d} x2 {a b c} x4 {a b} x8 {a}} {
+        set cf 0.0
+        foreach group $members {
+            set cf [expr {$cf + [dict get $groups $group]}]
+        }
+        dict set result $mode [expr {[dict get $groups cin] / $cf}]
+    }
+    return $result
 }
 
 proc params::spice_number {text} {
@@ -399,6 +438,7 @@ proc params::extract {folder header netlist ota} {
         dict set result $name [dict get $levels $level]
     }
 
+    set stab::gain 4
     lassign [stab::loop_gain main $folder $header $netlist $ota] gain voltage_run
     set fit [fit_loop $gain]
     set beta [feedback $voltage_run 2e6]
@@ -412,9 +452,29 @@ proc params::extract {folder header netlist ota} {
     dict set result fit_rms [dict get $fit rms]
     dict set result loop_dc [dict get $fit dc]
     dict set result hold_ns [expr {1e9 / (2.0 * acos(-1) * [hold_pole $voltage_run])}]
-    lassign [capacitors $netlist] cin cf
-    dict set result cin_cf [expr {$cin / $cf}]
-    dict set result cin_ff [expr {$cin * 1e15}]
+    set groups [capacitors $netlist]
+    set ratios [ratios $groups]
+    dict set result cin_cf [dict get $ratios x4]
+    foreach mode {x1 x2 x8} {
+        dict set result cin_cf_$mode [dict get $ratios $mode]
+    }
+    dict set result cin_ff [expr {[dict get $groups cin] * 1e15}]
+
+    # feedback factor of the other modes, each from its own main-loop run
+    foreach mode {1 2 8} {
+        set modes [file join $folder x$mode]
+        file mkdir $modes
+        set stab::gain $mode
+        lassign [stab::loop_gain main $modes $header $netlist $ota] gain voltage_run
+        dict set result feedback_x$mode [feedback $voltage_run 2e6]
+    }
+    set stab::gain 4
+    set betas [lmap key {feedback_x1 feedback_x2 feedback feedback_x8} {dict get $result $key}]
+    foreach higher [lrange $betas 0 end-1] lower [lrange $betas 1 end] {
+        if {$higher <= $lower || $higher >= 1.0 || $lower <= 0.0} {
+            error "the feedback factors of x1, x2, x4 and x8 do not fall with the gain: $betas"
+        }
+    }
 
     set text [string map [list slew.txt [file join $folder slew.txt]] [slew_deck $header $netlist]]
     run $folder model_slew $text
@@ -437,6 +497,8 @@ proc params::overrides {module parameters} {
         gbw_mhz GBW_MHZ doublet_zero_mhz DOUBLET_ZERO_MHZ doublet_pole_mhz DOUBLET_POLE_MHZ
         high_zero_mhz HIGH_ZERO_MHZ high_pole_mhz HIGH_POLE_MHZ pole2_mhz POLE2_MHZ slew_up_v_us SLEW_UP_V_US slew_down_v_us SLEW_DOWN_V_US
         offset_mv OFFSET_MV az_level_v AZ_LEVEL_V feedback FEEDBACK cin_cf CIN_CF
+        feedback_x1 FEEDBACK_X1 feedback_x2 FEEDBACK_X2 feedback_x8 FEEDBACK_X8
+        cin_cf_x1 CIN_CF_X1 cin_cf_x2 CIN_CF_X2 cin_cf_x8 CIN_CF_X8
         hold_ns HOLD_NS vdd_v VDD_V col_tau_ns COL_TAU_NS}
     set flags {}
     foreach {key name} $names {

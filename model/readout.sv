@@ -14,8 +14,14 @@ module readout #(
   parameter real SLEW_DOWN_V_US,     // output slew rate, falling
   parameter real OFFSET_MV,          // residual offset at the column
   parameter real AZ_LEVEL_V,         // summing node and output level in auto-zero
-  parameter real FEEDBACK,           // Cf over the summing node's total capacitance
-  parameter real CIN_CF,             // Cin over Cf
+  parameter real FEEDBACK,           // Cf over the summing node's total capacitance, x4
+  parameter real CIN_CF,             // Cin over Cf, x4
+  parameter real FEEDBACK_X1,        // the same in the other modes
+  parameter real FEEDBACK_X2,
+  parameter real FEEDBACK_X8,
+  parameter real CIN_CF_X1,
+  parameter real CIN_CF_X2,
+  parameter real CIN_CF_X8,
   parameter real HOLD_NS,            // hold switch time constant into its load
   parameter real VDD_V,              // output rails are 0 and VDD_V
   parameter real STEP_NS = 0.01      // integration step
@@ -23,6 +29,7 @@ module readout #(
   input  logic az,
   input  logic fb,
   input  logic hold,
+  input  logic [1:0] gain,
   input  real  col,
   input  real  vref,
   output real  out,
@@ -39,8 +46,6 @@ module readout #(
   localparam real W2 = 2.0 * PI * POLE2_MHZ * 1.0e-3;
   localparam real SR_UP = SLEW_UP_V_US * 1.0e-3;              // V/ns
   localparam real SR_DOWN = SLEW_DOWN_V_US * 1.0e-3;
-  localparam real A = CIN_CF * FEEDBACK;
-  localparam real B = FEEDBACK;
   localparam real OFFSET = OFFSET_MV * 1.0e-3;
   // exact first-order updates over one step
   localparam real KP = 1.0 - $exp(-WP * STEP_NS);
@@ -71,6 +76,24 @@ module readout #(
     return g_integral(v) - g_integral(AZ_LEVEL_V);
   endfunction
 
+  // summing node weights of col and of the feedback plate in the selected mode
+  // An unknown gain gives zero weights, so the output stays at vref and every
+  // read but a dark one fails.
+  real a;
+  real b;
+  real ratio;
+
+  always_comb begin
+    case (gain)
+      2'b00:   begin ratio = CIN_CF_X1; b = FEEDBACK_X1; end
+      2'b01:   begin ratio = CIN_CF_X2; b = FEEDBACK_X2; end
+      2'b10:   begin ratio = CIN_CF;    b = FEEDBACK;    end
+      2'b11:   begin ratio = CIN_CF_X8; b = FEEDBACK_X8; end
+      default: begin ratio = 0.0;       b = 0.0;         end
+    endcase
+    a = ratio * b;
+  end
+
   real x = AZ_LEVEL_V;   // integrator
   real d = AZ_LEVEL_V;   // doublet state
   real e = AZ_LEVEL_V;   // state of the pair above the crossing
@@ -91,8 +114,8 @@ module readout #(
   // The charge left on the summing node puts out at vref plus CIN_CF times the
   // residual offset for the column level of this instant.
   always @(negedge az) begin
-    target = vref + CIN_CF * OFFSET;
-    q = AZ_LEVEL_V - finite_gain(target) - A * col - B * target;
+    target = vref + ratio * OFFSET;
+    q = AZ_LEVEL_V - finite_gain(target) - a * col - b * target;
   end
 
   // sum = q + a col + b vfb, with vfb at vref (fbrst) in auto-zero, out while fb,
@@ -103,7 +126,7 @@ module readout #(
       sum = out;
     end else begin
       if (fb) vfb = out;
-      sum = q + A * col + B * vfb;
+      sum = q + a * col + b * vfb;
     end
 
     // slew-limited integrator, dx/dt = sr tanh(wt (vaz - sum - U(x)) / sr)

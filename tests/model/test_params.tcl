@@ -58,11 +58,33 @@ expect "moved doublet told apart" [expr {abs($ratio - 2.0) < 0.01}] "pole ratio 
 expect "upper pair kept" [near [dict get $moved high_zero_hz] 60e6 0.005] $text
 expect "unity frequency kept" [near [dict get $moved unity_hz] 30e6 0.002] $text
 
-# capacitor ratio from a netlist
-lassign [params::capacitors [file join $cases cds_caps_ratio.sp]] cin cf
-set unit [expr {1.5e-15 * 8.11 * 8.11 + 0.04e-15 * 4.0 * 8.11}]
-set expected [expr {(4.0 * $unit + 4e-15) / ($unit + 1e-15)}]
-expect "capacitor ratio" [near [expr {$cin / $cf}] $expected 1e-9] "[format %.6f [expr {$cin / $cf}]], expected [format %.6f $expected]"
+# capacitor groups from a netlist
+# Every group differs from the others, so a swapped pair of groups fails as well as a wrong scale.
+set groups [params::capacitors [file join $cases cds_caps_ratio.sp]]
+set unit [expr {1.5e-15 * 5.72 * 5.72 + 0.04e-15 * 4.0 * 5.72}]
+set known [dict create cin [expr {8.0 * $unit + 4e-15}] a [expr {$unit + 1e-15}] b [expr {$unit + 3e-15}] \
+    c [expr {2.0 * $unit + 0.5e-15}] d [expr {4.0 * $unit + 2e-15}]]
+foreach group {cin a b c d} {
+    set value [dict get $groups $group]
+    set expected [dict get $known $group]
+    expect "capacitance of $group" [near $value $expected 1e-9] \
+        "[format %.4f [expr {$value * 1e15}]] fF, expected [format %.4f [expr {$expected * 1e15}]] fF"
+}
+set ratios [params::ratios $groups]
+foreach {mode members} {x1 {a b c d} x2 {a b c} x4 {a b} x8 {a}} {
+    set cf 0.0
+    foreach group $members { set cf [expr {$cf + [dict get $known $group]}] }
+    set expected [expr {[dict get $known cin] / $cf}]
+    expect "cin over cf at $mode" [near [dict get $ratios $mode] $expected 1e-9] \
+        "[format %.6f [dict get $ratios $mode]], expected [format %.6f $expected]"
+}
+set ratios [params::ratios [params::capacitors [file join $root cells cds_caps.sp]]]
+foreach {mode gain} {x1 1 x2 2 x4 4 x8 8} {
+    expect "schematic array at $mode" [near [dict get $ratios $mode] $gain 1e-9] [format %.6f [dict get $ratios $mode]]
+}
+expect_error "array without groups" {params::capacitors [file join $cases cds_caps_old.sp]}
+expect_error "garbled capacitor" {params::capacitors [file join $cases cds_caps_garbled.sp]}
+expect_error "netlist without the array" {params::capacitors [file join $cases known_doublet.sp]}
 
 # linearity of an exact and of a bowed ramp
 set straight {}
