@@ -2,7 +2,7 @@ RECORD_BUILD := build/record
 COLUMNS := 256
 FPN_RECORD := record/fpn.md
 
-.PHONY: crossings mismatch ramp fpn
+.PHONY: crossings mismatch ramp fpn runtime
 
 # records too long for CI, committed with their results
 crossings: build layout
@@ -21,3 +21,7 @@ ramp: build layout
 fpn: build layout
 	rm -rf $(RECORD_BUILD)/fpn_$(COLUMNS)
 	tclsh record/model.tcl fpn $(RECORD_BUILD)/fpn_$(COLUMNS) $(FPN_RECORD) $(COLUMNS)
+
+# CPU-seconds by bench of the runs that check leaves
+runtime:
+	tclsh record/runtime.tcl $(wildcard build/signoff/*/spec build/signoff/*/faults)
