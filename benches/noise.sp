@@ -2,6 +2,9 @@ noise: column-referred noise estimate from .noise in the auto-zero and amplify p
 .include $ROOT/cells/ota.sp
 .include $ROOT/cells/cds.sp
 
+* gain mode
+.param gain=4
+
 vdd vdd 0 {vdd}
 vpix vpix 0 {vpix}
 iref vdd vbn dc 5u
@@ -17,8 +20,11 @@ eho hos 0 vdd 0 1
 raz azs az 2k
 rfb fbs fb 2k
 rho hos hold 2k
-vg1src g1s 0 {vdd}
-vg0src g0s 0 0
+vg1src g1s 0 {gain>=4 ? vdd : 0}
+vg0src g0s 0 {(gain==2)||(gain==8) ? vdd : 0}
+* the gain and the summing node's capacitance in fF as voltages, for the control section
+vgainref gainref 0 {gain}
+vsumref sumref 0 {400+400/gain+50}
 rg1 g1s gain1 2k
 rg0 g0s gain0 2k
 
@@ -41,6 +47,12 @@ chold held 0 200f
 .options sparse rshunt=1e13
 .control
 set num_threads=1
+op
+let gain_op = v(gainref)
+let sum_op = v(sumref)
+set gain_value = "$&gain_op"
+set sum_value = "$&sum_op"
+setplot const
 let held_noise = -1
 let sum_noise = -1
 
@@ -56,12 +68,14 @@ alter rsum resistance = 1e18
 noise v(sum) vcolsrc dec 20 100k 100g
 let sum_noise = onoise_total
 
-if (held_noise < 0) or (sum_noise < 0)
+let gain_v = $gain_value
+let sum_ff = $sum_value
+if (held_noise < 0) or (sum_noise < 0) or (gain_v < 1)
   echo "noise: FAILED, no noise total"
 else
-  let amplify_uv = held_noise / 4 * 1e6
-  * charge sampled on the 550 fF summing node, referred through the 400 fF input capacitor
-  let autozero_uv = sum_noise * 550 / 400 * 1e6
+  let amplify_uv = held_noise / gain_v * 1e6
+  * charge sampled on the summing node, 550 fF at x4, referred through the 400 fF input capacitor
+  let autozero_uv = sum_noise * sum_ff / 400 * 1e6
   let col_uv = sqrt(amplify_uv^2 + autozero_uv^2)
   echo "amplify_uv = $&amplify_uv"
   echo "autozero_uv = $&autozero_uv"

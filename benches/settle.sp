@@ -75,6 +75,20 @@ else
   echo "tail_uv = $&tail_uv"
   echo "gain = $&gain"
   echo "swing_mv = $&swing_mv"
+
+  * settling times to 0.05% and 0.01% of the full-scale output step, last sample outside the band
+  let outside05 = (error gt 200e-6) * (time gt t0)
+  let outside01 = (error gt 40e-6) * (time gt t0)
+  let last05 = vecmax(outside05 * time)
+  let last01 = vecmax(outside01 * time)
+  if (last05 > t0) and (last01 > t0)
+    let t05_ns = (last05 - t0) * 1e9
+    let t01_ns = (last01 - t0) * 1e9
+    echo "t05_ns = $&t05_ns"
+    echo "t01_ns = $&t01_ns"
+  else
+    echo "settle: FAILED, the output never leaves its settling band after the step"
+  end
 end
 
 * shared bias nets against their own 1.5 us level, no row
