@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh plots/prepare.tcl settle|ota_gain|loop_gain|offset RUN FOLDER
+# usage: tclsh plots/prepare.tcl settle|modes|ota_gain|loop_gain|offset RUN FOLDER
 
 namespace eval plots {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -107,6 +107,61 @@ proc plots::settle {run folder} {
         transistor60 [lindex $at60 0] \
         model60 [lindex $at60 1] \
         caption [caption $run spec/model/tt spec/model/tt]]
+}
+
+# held output of the settle bench at tt in each mode, against its 1.5 us value
+proc plots::modes {run folder} {
+    set step 500e-9
+    set curves {}
+    foreach gain {1 2 4 8} {
+        set name [expr {$gain == 4 ? "tt" : "tt_gain_$gain.0"}]
+        set path [file join $run spec settle $name held.txt]
+        set rows {}
+        foreach line [lines_of $path] {
+            set words [regexp -all -inline {\S+} $line]
+            if {$words eq ""} continue
+            if {[llength $words] != 2 || ![number [lindex $words 0]] || ![number [lindex $words 1]]} {
+                fail "$path: not time and held output: $line"
+            }
+            lappend rows $words
+        }
+        set final ""
+        foreach row $rows {
+            if {[lindex $row 0] >= 1.5e-6} {
+                set final [lindex $row 1]
+                break
+            }
+        }
+        if {$final eq ""} {
+            fail "$path does not reach 1.5 us"
+        }
+
+        # one point a nanosecond from the step to 200 ns after it
+        set points {}
+        set next 0
+        foreach row $rows {
+            lassign $row time value
+            set after [expr {($time - $step) * 1e9}]
+            if {$after >= $next && $next <= 200} {
+                lappend points [list $next [format %.2f [expr {($value - $final) * 1e6}]]]
+                incr next
+            }
+        }
+        if {[llength $points] < 200} {
+            fail "$path holds no settling curve"
+        }
+        dict set curves $gain $points
+    }
+
+    set handle [open [file join $folder modes.dat] w]
+    puts $handle "# t_ns x1_uv x2_uv x4_uv x8_uv"
+    foreach one [dict get $curves 1] two [dict get $curves 2] four [dict get $curves 4] eight [dict get $curves 8] {
+        puts $handle [join [list [lindex $one 0] [lindex $one 1] [lindex $two 1] [lindex $four 1] [lindex $eight 1]] " "]
+    }
+    close $handle
+    write_variables [file join $folder modes.vars] [list \
+        data [file join $folder modes.dat] \
+        caption [caption $run "spec/settle/tt and tt_gain_*" spec/settle/tt]]
 }
 
 # open-loop gain against output level, one block a corner
@@ -251,8 +306,8 @@ proc plots::offset {run folder} {
 }
 
 lassign $argv figure run folder
-if {$figure ni {settle ota_gain loop_gain offset} || $run eq "" || $folder eq ""} {
-    puts stderr "usage: tclsh plots/prepare.tcl settle|ota_gain|loop_gain|offset RUN FOLDER"
+if {$figure ni {settle modes ota_gain loop_gain offset} || $run eq "" || $folder eq ""} {
+    puts stderr "usage: tclsh plots/prepare.tcl settle|modes|ota_gain|loop_gain|offset RUN FOLDER"
     exit 2
 }
 if {![file isdirectory $run]} {
