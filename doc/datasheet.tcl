@@ -93,6 +93,11 @@ proc limit {row} {
 set corners {tt ss_cold ss_hot ff_hot}
 set views {extracted readout-extracted schematic readout-schematic}
 set rows [concat [spec_rows signoff/readout.limits.toml] [spec_rows signoff/readout.toml]]
+set mode_rows [spec_rows signoff/view-extracted.toml]
+foreach row $mode_rows {
+    dict set row extracted_only 1
+    lappend rows $row
+}
 set values {}
 set verdicts {}
 foreach {view name} $views {
@@ -150,6 +155,7 @@ foreach row $rows {
         append about " (stretch)"
     }
     foreach {view name_of_run} $views {
+        if {[dict exists $row extracted_only] && $view ne "extracted"} continue
         set found [expr {[dict exists $values $view $name] ? [dict get $values $view $name] : {}}]
         if {$found eq {}} {
             error "datasheet: no figure of $name in the $view run"
@@ -157,7 +163,7 @@ foreach row $rows {
         if {[dict exists $row samples]} {
             set numbers [lmap item $found {lindex $item 1}]
             set sorted [lsort -real $numbers]
-            set where [lsort -unique [lmap item $found {regsub { sample .*$|, .*$} [lindex $item 0] {}}]]
+            set where [lsort -unique [lmap item $found {regsub { gain=\S+| sample .*$|, .*$} [lindex $item 0] {}}]]
             append summary "| $about | [limit $row] | [view_of $row $view] | [number [worst $row $found]] | [join $where {, }], [dict get $row samples] samples |\n"
             append sampled "| $about | [limit $row] | [view_of $row $view] | [dict get $row samples] | [join $where {, }] | [number [lindex $sorted 0]] | [number [lindex $sorted end]] |\n"
             continue
@@ -166,7 +172,7 @@ foreach row $rows {
         foreach corner $corners {
             set cell ""
             foreach item $found {
-                if {[lindex $item 0] eq $corner} {
+                if {[regsub { gain=\S+} [lindex $item 0] {}] eq $corner} {
                     set cell [number [lindex $item 1]]
                 }
             }
@@ -175,6 +181,54 @@ foreach row $rows {
         append text "| $about | [limit $row] | [view_of $row $view] | [join $cells { | }] |\n"
         append summary "| $about | [limit $row] | [view_of $row $view] | [number [worst $row $found]] | [join [worst_where $row $found] {, }] |\n"
     }
+}
+
+# figures of a bench's run at each corner in one mode, from its log
+proc mode_figures {runs bench gain name} {
+    global corners
+    set found {}
+    foreach corner $corners {
+        set folder [file join $runs readout-extracted spec $bench [expr {$gain == 4 ? $corner : "${corner}_gain_$gain.0"}]]
+        set log [file join $folder [expr {[file exists [file join $folder run.log]] ? "run.log" : "command.log"}]]
+        if {![regexp -line "^$name = (\\S+)\$" [slurp $log] -> value] || ![string is double -strict $value]} {
+            error "datasheet: no $name in $log"
+        }
+        lappend found $value
+    }
+    return $found
+}
+
+# worst offset of the mode's 3 sigma rows, or a plain note where no row holds it
+proc mode_offset {values gain} {
+    set names [dict get {1 {offset_x1} 2 {} 4 {offset offset_extremes} 8 {offset_x8}} $gain]
+    set worst ""
+    foreach name $names {
+        foreach item [dict get $values extracted $name] {
+            set value [lindex $item 1]
+            if {$worst eq "" || abs($value) > abs($worst)} {
+                set worst $value
+            }
+        }
+    }
+    expr {$worst eq "" ? "not run" : [number $worst]}
+}
+
+# the table by mode, worst over the four corners of the extracted view
+set modes "| Mode | Closed-loop gain | Settling to 0.05% (ns) | Settling to 0.01% (ns) | Tail (uV) | Main-loop margin (deg) | Booster crossings over the main one | Offset, mean and 3 sigma (mV) | Noise at the column (uV) | Power at tt (uW) |\n|---|---|---|---|---|---|---|---|---|---|\n"
+set channel_log [slurp [file join $runs readout-extracted spec channel tt run.log]]
+foreach gain {1 2 4 8} {
+    set gains [lsort -real [mode_figures $runs settle $gain gain]]
+    set t05 [tcl::mathfunc::max {*}[mode_figures $runs settle $gain t05_ns]]
+    set t01 [tcl::mathfunc::max {*}[mode_figures $runs settle $gain t01_ns]]
+    set tail [tcl::mathfunc::max {*}[mode_figures $runs settle $gain tail_uv]]
+    set margin [tcl::mathfunc::min {*}[mode_figures $runs stab $gain pm_main_deg]]
+    set ratio [tcl::mathfunc::min {*}[mode_figures $runs stab $gain ratio_boostn_main] {*}[mode_figures $runs stab $gain ratio_boostp_main]]
+    set noise [tcl::mathfunc::max {*}[mode_figures $runs noise $gain col_uv]]
+    set power_name [expr {$gain == 4 ? "power_uw" : "power_x${gain}_uw"}]
+    if {![regexp -line "^$power_name = (\\S+)\$" $channel_log -> power]} {
+        error "datasheet: no $power_name in the channel bench's tt log"
+    }
+    append modes "| x$gain | [number [lindex $gains 0]] to [number [lindex $gains end]] | [number $t05] | [number $t01] | [number $tail] | [number $margin] | [number $ratio] | [mode_offset $values $gain] | [number $noise] | [number $power] |\n"
 }
 
 # model parameters at each corner, from the model bench's run folders
@@ -223,7 +277,7 @@ set flow_text "The sequencer goes through the stock OpenROAD flow on ihp-sg13g2 
 
 set corner_text "The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.14 V, 3.0 V, -20 C), ss_hot (1.14 V, 3.0 V, 85 C) and ff_hot (1.26 V, 3.6 V, 85 C). The figures come from two sign-off runs of this revision, `signoff run signoff/readout.toml` (extracted view, verdict [dict get $verdicts extracted]) and the same configuration with the schematic view (`make check` runs both; verdict [dict get $verdicts schematic]). A verdict of SIGNOFF OPEN means that every failed item is on the pending list, signoff/pending."
 
-set body [string map [list @CORNERS@ $corner_text @CHARACTERISTICS@ [string trimright $text] \
+set body [string map [list @CORNERS@ $corner_text @CHARACTERISTICS@ [string trimright $text] @MODES@ [string trimright $modes] \
     @MISMATCH@ [string trimright $sampled] @MODEL@ [string trimright $model] @AREAS@ [string trimright $areas] @FLOW@ $flow_text] [slurp $template]]
 # the README's table between its markers
 set start "<!-- results: generated by make datasheet -->"
@@ -235,8 +289,17 @@ if {$first < 0 || $last < $first} {
     error "datasheet: $readme has no results markers"
 }
 set table "$start\n[string trimright $summary]\n"
+set text "[string range $text 0 [expr {$first - 1}]]$table[string range $text $last end]"
+set start "<!-- modes: generated by make datasheet -->"
+set end "<!-- end of modes -->"
+set first [string first $start $text]
+set last [string first $end $text]
+if {$first < 0 || $last < $first} {
+    error "datasheet: $readme has no modes markers"
+}
+set text "[string range $text 0 [expr {$first - 1}]]$start\n[string trimright $modes]\n[string range $text $last end]"
 set handle [open $readme w]
-puts -nonewline $handle "[string range $text 0 [expr {$first - 1}]]$table[string range $text $last end]"
+puts -nonewline $handle $text
 close $handle
 
 set handle [open $output w]
