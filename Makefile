@@ -18,7 +18,7 @@ build: seq
 readout: build layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
-test-units: build test-seq test-sizing test-layout layout-rules
+test-units: build test-seq test-sizing test-layout layout-rules layout-ratio
 	tclsh tests/bench/test_loopgain.tcl
 	tclsh tests/bench/test_stab.tcl
 	tclsh tests/model/test_params.tcl

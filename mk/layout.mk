@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-rules test-layout layout-png
+.PHONY: layout layout-rules layout-ratio test-layout layout-png
 
 layout: $(LAYOUT_GDS)
 
@@ -23,10 +23,16 @@ $(LAYOUT_BUILD)/%.gds: layout/%.tcl
 layout-rules: $(LAYOUT_GDS)
 	$(PYTHON_EXE) layout/rules.py $(LAYOUT_GDS)
 
+# cin over cf of the extracted capacitor array in each gain mode
+layout-ratio: $(LAYOUT_BUILD)/cds_caps.gds
+	$(SIGNOFF) extract signoff/cds_caps.toml
+	$(PYTHON_EXE) layout/ratio.py build/extracted/cds_caps.spice
+
 test-layout:
 	rm -rf $(LAYOUT_TEST)
 	$(PYTHON_EXE) tests/cases/layout_rules_cases.py $(LAYOUT_TEST)
 	$(PYTHON_EXE) tests/layout/test_rules.py $(LAYOUT_TEST)
+	$(PYTHON_EXE) tests/layout/test_ratio.py $(LAYOUT_TEST)/ratio
 
 layout-png: $(LAYOUT_PNG)
 
