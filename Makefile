@@ -18,11 +18,12 @@ build: seq
 readout: build layout
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
-test-units: build test-seq test-sizing test-layout layout-rules
+test-units: build test-seq test-sizing test-layout layout-rules layout-ratio
 	tclsh tests/bench/test_loopgain.tcl
 	tclsh tests/bench/test_stab.tcl
 	tclsh tests/bench/test_slow_part.tcl
 	tclsh tests/model/test_params.tcl
+	tclsh tests/record/test_runtime.tcl
 
 test: test-units check
 

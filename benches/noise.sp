@@ -2,6 +2,9 @@ noise: column-referred noise estimate from .noise in the auto-zero and amplify p
 .include $ROOT/cells/ota.sp
 .include $ROOT/cells/cds.sp
 
+* gain mode
+.param gain=4
+
 vdd vdd 0 {vdd}
 vpix vpix 0 {vpix}
 iref vdd vbn dc 5u
@@ -17,6 +20,13 @@ eho hos 0 vdd 0 1
 raz azs az 2k
 rfb fbs fb 2k
 rho hos hold 2k
+vg1src g1s 0 {gain>=4 ? vdd : 0}
+vg0src g0s 0 {(gain==2)||(gain==8) ? vdd : 0}
+* the gain and the summing node's capacitance in fF as voltages, for the control section
+vgainref gainref 0 {gain}
+vsumref sumref 0 {400+400/gain+50}
+rg1 g1s gain1 2k
+rg0 g0s gain0 2k
 
 * servo through 1 tohm holds out at 0.6 V in the amplify phase
 vtgt tgt 0 0.6
@@ -30,12 +40,19 @@ xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns bias
 xota sum out vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota
 * the boosted cascode has false operating points with a booster at a rail
 .nodeset v(xota.x)=0.15 v(xota.gn)=0.6 v(xota.gp)=0.5 v(sum)=0.36
-xcds col sum out held vref az fb hold vdd 0 vpix cds
+xcds col sum out held vref az fb hold gain1 gain0 vdd 0 vpix cds
 chold held 0 200f
 
-.options sparse
+* 10 tohm on every node gives the unused groups' floating plates an operating point, 0.1 pA/V
+.options sparse rshunt=1e13
 .control
 set num_threads=1
+op
+let gain_op = v(gainref)
+let sum_op = v(sumref)
+set gain_value = "$&gain_op"
+set sum_value = "$&sum_op"
+setplot const
 let held_noise = -1
 let sum_noise = -1
 
@@ -51,12 +68,14 @@ alter rsum resistance = 1e18
 noise v(sum) vcolsrc dec 20 100k 100g
 let sum_noise = onoise_total
 
-if (held_noise < 0) or (sum_noise < 0)
+let gain_v = $gain_value
+let sum_ff = $sum_value
+if (held_noise < 0) or (sum_noise < 0) or (gain_v < 1)
   echo "noise: FAILED, no noise total"
 else
-  let amplify_uv = held_noise / 4 * 1e6
-  * charge sampled on the 550 fF summing node, referred through the 400 fF input capacitor
-  let autozero_uv = sum_noise * 550 / 400 * 1e6
+  let amplify_uv = held_noise / gain_v * 1e6
+  * charge sampled on the summing node, 550 fF at x4, referred through the 400 fF input capacitor
+  let autozero_uv = sum_noise * sum_ff / 400 * 1e6
   let col_uv = sqrt(amplify_uv^2 + autozero_uv^2)
   echo "amplify_uv = $&amplify_uv"
   echo "autozero_uv = $&autozero_uv"
