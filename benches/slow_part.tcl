@@ -191,6 +191,14 @@ proc slow::fit {times values step} {
     list [expr {$slow * 1e6}] [expr {$tau * 1e9}] [expr {$drift}] [expr {sqrt($error) * 1e6}]
 }
 
+# current into the summing node in pA from the output's drift, which it sets through cf (400 fF over the gain)
+proc slow::leak {drift gain} {
+    if {$gain ni {1 2 4 8}} {
+        error "slow_part: gain must be 1, 2, 4 or 8, not '$gain'"
+    }
+    expr {-$drift * 400.0 / $gain / 1000.0}
+}
+
 if {[info exists argv0] && [file normalize $argv0] ne [file normalize [info script]]} {
     return
 }
@@ -205,13 +213,22 @@ if {![info exists env(SIGNOFF_DIR)]} {
 }
 if {[catch {
     lassign [slow::read_held [file join $env(SIGNOFF_DIR) held.txt]] times values
-    slow::fit $times $values [lindex $argv 0]
+    set gain [expr {[info exists env(SIGNOFF_GAIN)] ? $env(SIGNOFF_GAIN) : 4}]
+    if {[string is double -strict $gain] && $gain == int($gain)} {
+        set gain [expr {int($gain)}]
+    }
+    concat [slow::fit $times $values [lindex $argv 0]] [list $gain]
 } result]} {
     puts "slow_part: FAILED, $result"
     exit 1
 }
-lassign $result slow tau drift rms
+lassign $result slow tau drift rms gain
+if {[catch {slow::leak $drift $gain} leak]} {
+    puts "slow_part: FAILED, $leak"
+    exit 1
+}
 puts [format "slow_uv = %.4g" $slow]
 puts [format "slow_tau_ns = %.4g" $tau]
 puts [format "drift_uv_per_us = %.4g" $drift]
 puts [format "slow_rms_uv = %.3g" $rms]
+puts [format "sum_leak_pa = %.4g" $leak]

@@ -81,5 +81,14 @@ expect_error "short line" {slow::read_held [file join $cases held_garbled.txt]}
 expect_error "not a number" {slow::read_held [file join $cases held_nan.txt]}
 expect_error "run ends 50 ns after the step" {fit_case short 2e-3 15e-9 20.0 0.0 6e-9 550e-9}
 
+# leakage into the summing node from the drift: 20 uV/us falling over 100 fF at x4 is 2 pA in
+set leak [slow::leak -20.0 4]
+expect "leak at x4" [near $leak 2.0 1e-9] "$leak pA, expected 2"
+set leak [slow::leak -20.0 8]
+expect "leak at x8, half the cf" [near $leak 1.0 1e-9] "$leak pA, expected 1"
+set leak [slow::leak 10.0 1]
+expect "leak out of the node at x1" [near $leak -4.0 1e-9] "$leak pA, expected -4"
+expect_error "gain of 3" {slow::leak 10.0 3}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
