@@ -56,6 +56,34 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Capacitor ratio of the drawn array.** The extracted array put 3.82 fF of wiring between sum and col and 0.71 fF between sum and fb, so cin over cf read 4.010 and the closed-loop gain 4.0084 at tt in the extracted sign-off run of the previous revision. The sequencer's self-checking bench then read the half and full rows 0.44 and 0.88 mV away from four times the column swing, against 0.2 mV (seq bench on the extracted view before the fix). Widening cf's TopMetal1 over one side of its bottom-plate rim added only 0.06 fF (`signoff run signoff/cds_caps.toml` on that layout). cf's TopMetal1 now covers the whole rim, which adds 0.24 fF to cf alone: cin over cf reads 4.0009, and the closed-loop gain 3.9993 at tt in the settle bench of the extracted sign-off run.
 
+## Gain modes and the isolated bias
+
+**Floating plates without an operating point.** With the gain bits at x2, x4 or x8, the settle and offset decks stopped at their operating point (gmin and source stepping failed, 'timestep too small'), while x1 ran. An unused group's inner plate floats behind its off gain switch, so no DC path sets its level. A 1 GOhm shunt on every node found the point with the plates near ground, and 10 TOhm with them at 25 mV (deck copies at tt, not kept). The transient decks now start at x1 and move the gain bits to the mode 50 ns into auto-zero, as the sequencer moves them at the start of a reset phase. The AC decks (stab and noise) carry `rshunt=1e13`, 0.1 pA/V on every node, far below every conductance of their loops.
+
+**Parking an unused group.** A switch that parks an unused plate on fbp would give it a DC level without loading out, but in the transfer pulse out and fbp sit at ground while the summing node stays near 0.5 V. The parked plate then holds the gain switch's source at ground with its gate at ground, and an hv NMOS leaks 1.9 pA per um at ff_hot there against 0.08 pA per um with its source 0.1 V up (operating points of one device at ff, 85 C). A 1.5 um switch would lose about 0.56 fC in the 200 ns pulse, 1.4 mV at the column at x4, so the plates float, as planned.
+
+**Hold pedestal in the x1 mode.** With the half-size hold dummy, the offset bench read -0.85 mV at tt and -1.21 mV at ff_hot at x1 against -0.002 and -0.15 mV at x4 (offset at tt, ff_hot and ss_cold, schematic, no mismatch). The output stood 0.02 mV from the reference before the hold opened in both modes, and the hold edge moved it by 1.23 mV at x1 and 0.72 mV at x4 (deck copies at ff_hot). The pedestal is an output error, so x1 refers it to the column four times larger than x4. The dummy's NMOS is now 3.08 um, a little over half of the 6 um switch. The same runs read -0.19 to 0.19 mV at x1, 0.10 to 0.28 mV at x4 and 0.08 to 0.19 mV at x8, and 30 samples at x1 give -1.36 mV as mean less 3 sigma at ff_hot against 1.5.
+
+**Lag of the bench diode after the x1 row.** The channel bench first read an x2 half-scale row after the x1 full-scale row, and its column swing was 135.7 mV against 80 to 120 mV, because the bench diode left part of the 1.8 fC of the x1 row for the next one (the x1 row itself swung 367.6 mV and read within 0.13 mV). The x1 row is now the last of the bench, and the x2 row reads 101.5 mV at tt on the schematic.
+
+**Bias kick through M4.** With only the booster devices on bias diodes of their own, the slow part grew: at ss_hot on the schematic err60 went from 66 to 106 uV and the fitted slow part from 97 to 133 uV. The output step reaches vbpl through M4's gate-drain capacitance, and the NMOS-cascode booster's load, whose gn swings opposite to y and about four times as far, had been cancelling part of that kick. vbpl's diode now carries 5 uA in place of 2.5 uA, and the slow part reads 14 uV at ss_hot on the schematic. Holding vbpl with 1 uF (a diagnostic run, not a bench) gave 24 uV.
+
+**Local diode fed from vbpl.** The PMOS-cascode booster's tail diode, fed from vbpl at first, carried the kick into that booster: vbpl still read +64 uV 60 ns after the step, y -106 uV, and err60 103 uV at ss_hot on the schematic. It is fed from vbp now, and err60 read 76 uV there.
+
+**Half-width fingers as half units.** A 0.5 um by 2 um NMOS sink gave 0.92 to 1.07 times its planned current over the corners, and one fed from vbns 1.02 to 1.38 times. The half units are two whole units in series at 1.05 um, within 0.99 to 1.01.
+
+**Lateral coupling between top plates.** In a three-unit test layout with 3 um between bottom plates, the extraction put 0.175 fF between facing top plates. The first 4 by 4 plan had about 16 such edges between sum or sb and the unused groups, 2.7 fF or 2.7% of cf at x4. The pitch is 13.4 um now, which leaves 8.08 um between top plates, past the 8 um where Magic's coupling extraction stops. The real coupling at that distance is small and is not in the extracted netlist.
+
+**TopMetal2 beside another group's plate.** A TopMetal2 line in a channel 3 um from a top plate extracted 0.098 fF to it for each plate it passed. sum runs only over its own plates and on 45-degree links through the channel crossings (0.005 fF to each corner they pass), and sb, sc and sd on Metal2 under bottom plates or along channels.
+
+**Trim by top-plate growth.** Growing a group's TopMetal1 across the MIM edge raised its fringe by about 0.2 fF a unit at once, more than the 0.04 to 0.3 fF a unit that the trims needed. The trims grow the bottom plate, which rises smoothly from 0.1 to 0.3 fF a unit.
+
+**Shield over the sb and sc runs.** A Metal4 strip on col over the two Metal2 runs cut their coupling to sum from 0.12 to 0.08 fF but added 0.3 fF from each of them to col, which asked for 0.9 um of trim on group C against the via islands at its corners. The strips were removed; the spread of the x8 ratio between summed and floating plates is then 0.14% in place of 0.10%.
+
+**First DRC of the 50 fF array.** The corner pads of the top-plate taps were 1.4 um wide against TM1.a's 1.64 um, and the Metal2 and Metal4 diagonals left notches against their via pads (M2.b, M4.b). The pads are 1.7 um, and square pads close the diagonal ends.
+
+**Static loop error at x8 in the sequencer bench.** With the model's tt parameters the x8 full-scale row read 215 uV away from eight times the column swing against the bench's 200 uV, because 1/(A beta) at 85.6 dB and beta 0.10 is about 210 uV on a 0.4 V step. The bench's expected value now carries that error from the model's mid-range gain and the mode's feedback factor, and the rows land 1 to 7 uV away.
+
 ## Figures away from the budgets
 
 **Auto-zero margin and GBW in the sizing record.** The sizing record's auto-zero loop now runs through the cds cell's hv az gate with its capacitors and the column, as the stab bench has it, and reads 53.8 to 60.2 degrees at the four corners against the stab bench's 52.4 to 59.8 on the extracted cells. The 75 degrees of the reference procedure is not reached within M1's gate current: the first cut's narrowest M1 with gm/Id of 17.5 read 45.5 degrees through a 20 kOhm switch, the step 2 grid of ten M1 sizes through the real switch reads 48.5 to 64.0 degrees, and every size above 54 degrees either draws 5.2 pA at ff_hot (0.4 um long, where a 24 um M1 already failed settle_tail, above) or holds the gain at ss_hot under 81 dB (6 and 8 um at 0.25 um). GBW is 197.1 MHz at tt within the 22 vbpl fingers of M4; the step 3 grid over 18 to 24 fingers reaches 200 MHz only beyond the main branch's budget, and the first cut read 192 MHz.
@@ -65,6 +93,12 @@ Each entry is a failure met while the channel was built, with its cause and the 
 **M3 at the fast hot low-supply crossing.** At ff, 85 C, vdd 1.14 V the sizing record reads M3 11 mV into triode at out 0.8 V, because y sits at 0.944 V. M3 and M4 share about 35 mV of margin at 1.14 V and out 0.8 V at any corner. The gain holds there (81.6 dB at out 0.8 V in the sizing record, 80.9 dB in ota_dc on the extracted OTA in the crossing record).
 
 ## Benches and tools
+
+**Ports of the routed sequencer.** The flow's new port check first failed because the routed block also lists VDD and VSS. Ports are filtered by signal type.
+
+**Run folder of the model's decks.** The settle deck writes held.txt for its post script, and the model bench's copy of the deck wrote it at the project's root. The model's decks run in their own run folder.
+
+**Parameters in the control section.** The offset deck's control section could not read the gain parameter ('RHS invalid'), and the noise deck lost figures across the plots of its operating point and noise runs. Each deck carries the gain as a source voltage, and the noise deck keeps it in a shell variable.
 
 **Loop-gain fit of the model.** The first fit took the main loop above its dominant pole as an integrator with one pole-zero pair and a far pole. The pair landed on the rise of the loop above the crossing (zero 67 MHz, pole 89 MHz at tt), and the model settled without the transistors' overshoot, which reads up to 66 uV at 60 ns and decays in about 15 to 20 ns. Agreement at ss_hot read 0.0209% on the extracted view and 0.0225% on the schematic view against 0.02% (model bench runs at the four corners). The loop also carries a small doublet, 0.5 to 1.5% apart near 8 to 14 MHz, that the rise hides. A second pair in the fit found it on the extracted view but not on the schematic view at ss_hot, where both pairs settled on the rise. The fit now has both pairs and a free first pole, ends where the loop gain falls to 0.1, and weights the points below half the crossing ten times, which finds the doublet on both views at ss_hot (agreement 0.0024% there on the schematic view, from the same runs refitted). The tests fit a netlist with a known doublet, pair and far pole, and one with the doublet moved by 2. In the sign-off runs of this revision the agreement reads at most 0.0132% on the extracted view and 0.0104% on the schematic view, both at ff_hot. On the schematic view at ss_cold and ff_hot the fit still finds no slow doublet, and the model reads 4.4 and 8.1 uV at 60 ns against 28 and 33 uV on the transistors.
 
