@@ -43,8 +43,8 @@ xota sum out vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota
 xcds col sum out held vref az fb hold gain1 gain0 vdd 0 vpix cds
 chold held 0 200f
 
-* 10 tohm on every node gives the unused groups' floating plates an operating point, 0.1 pA/V
-.options sparse rshunt=1e13
+* 1 tohm on every node gives the unused groups' floating plates an operating point, 1 pA/V
+.options sparse rshunt=1e12
 .control
 set num_threads=1
 op

@@ -79,8 +79,8 @@ rho hos hold 2k
 chold held 0 200f
 rg1 g1s gain1 2k
 rg0 g0s gain0 2k
-* 10 tohm on every node gives the unused groups' floating plates an operating point, 0.1 pA/V
-.options rshunt=1e13
+* 1 tohm on every node gives the unused groups' floating plates an operating point, 1 pA/V
+.options rshunt=1e12
 xbias vbn vdd vpix 0 vbp vbnc vbpc vrefx vrefy vbsn vbsc vbpl vbns bias
 * the boosted cascode has false operating points with a booster at a rail
 .nodeset v(xota.x)=0.15 v(xota.gn)=0.6 v(xota.gp)=0.5 v(sum)=0.5
