@@ -22,6 +22,7 @@ test-units: build test-seq test-sizing test-layout layout-rules
 	tclsh tests/bench/test_loopgain.tcl
 	tclsh tests/bench/test_stab.tcl
 	tclsh tests/model/test_params.tcl
+	tclsh tests/record/test_record.tcl
 
 test: test-units check
 

@@ -2,7 +2,7 @@ RECORD_BUILD := build/record
 COLUMNS := 256
 FPN_RECORD := record/fpn.md
 
-.PHONY: crossings mismatch ramp fpn
+.PHONY: crossings mismatch ramp fpn leakage bias-shares
 
 # records too long for CI, committed with their results
 crossings: build layout
@@ -21,3 +21,12 @@ ramp: build layout
 fpn: build layout
 	rm -rf $(RECORD_BUILD)/fpn_$(COLUMNS)
 	tclsh record/model.tcl fpn $(RECORD_BUILD)/fpn_$(COLUMNS) $(FPN_RECORD) $(COLUMNS)
+
+# schematic view alone, since the extracted netlists rename the devices
+leakage:
+	rm -rf $(RECORD_BUILD)/leakage
+	tclsh record/leakage.tcl $(RECORD_BUILD)/leakage record/leakage.md
+
+bias-shares:
+	rm -rf $(RECORD_BUILD)/shares
+	tclsh record/shares.tcl $(RECORD_BUILD)/shares record/bias_shares.md
