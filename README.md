@@ -131,6 +131,8 @@ line is its verdict, and only SIGNOFF PASS is signed off.
 | `make layout-png` | the pictures of the drawn cells in doc/, with KLayout |
 | `make crossings` | each block's shortest bench at the four crossings, recorded in record/crossings.md |
 | `make mismatch` | the mismatch samples, recorded in record/mismatch.md |
+| `make leakage` | every current into the summing node, device by device, against the held output's drift at ff_hot and the fast cold crossing in x4 and x8, recorded in record/leakage.md |
+| `make bias-shares` | the settle bench with each shared bias net held in turn by an ideal source, recorded in record/bias_shares.md |
 | `make flow` | the sequencer through the stock OpenROAD flow on ihp-sg13g2, with its violations and slack |
 | `make ramp` | a 1024-read ramp on the model, recorded in record/ramp.md |
 | `make fpn` | the 256-column fixed-pattern study on the model, recorded in record/fpn.md |
@@ -142,7 +144,8 @@ clone with 8 cores, `.ci/run` took 32.8 minutes with its installs, most of it in
 runs with their model benches, mismatch samples and planted faults. That is above the 30 minutes
 that CI aims at. In their latest runs `make crossings` took 10.4 minutes and `make mismatch` 17
 minutes on 4 cores each beside other runs, `make ramp` 14 minutes on one core, and `make fpn` about
-an hour on 7 cores.
+an hour on 7 cores. `make leakage` took 2.2 minutes and `make bias-shares` 7.7 minutes, with two
+ngspice runs at a time beside other runs.
 
 ## Contents
 
@@ -156,8 +159,8 @@ an hour on 7 cores.
 | plots | the data preparation and gnuplot scripts of the datasheet's figures |
 | sizing | Tcl sizing targets and their committed records |
 | signoff | the sign-off configuration, the locked limits and the pending list |
-| tests | unit tests of the measurement, sizing, stab, model-parameter and layout-rule code, the sequencer tests, the planted faults |
+| tests | unit tests of the measurement, sizing, stab, model-parameter, record-deck and layout-rule code, the sequencer tests, the planted faults |
 | layout | Magic Tcl scripts of the two drawn cells, the rule script and the picture script |
-| record | the crossing, mismatch, ramp and fixed-pattern records and their scripts |
+| record | the crossing, mismatch, ramp, fixed-pattern, leakage and bias-share records and their scripts |
 | mk | make rules for the sequencer, the sizing, the layout, the records, the flow and the plots |
 | doc | the datasheet with its generator and figures, the design review and the design failures |
