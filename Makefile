@@ -24,6 +24,7 @@ test-units: build test-seq test-sizing test-layout layout-rules layout-ratio
 	tclsh tests/bench/test_slow_part.tcl
 	tclsh tests/model/test_params.tcl
 	tclsh tests/record/test_runtime.tcl
+	tclsh tests/record/test_record.tcl
 
 test: test-units check
 

@@ -2,7 +2,7 @@ RECORD_BUILD := build/record
 COLUMNS := 256
 FPN_RECORD := record/fpn.md
 
-.PHONY: crossings mismatch ramp fpn runtime
+.PHONY: crossings mismatch ramp fpn runtime leakage bias-shares
 
 # records too long for CI, committed with their results
 crossings: build layout
@@ -25,3 +25,11 @@ fpn: build layout
 # CPU-seconds by bench of the runs that check leaves
 runtime:
 	tclsh record/runtime.tcl $(wildcard build/signoff/*/spec build/signoff/*/faults)
+# schematic view alone, since the extracted netlists rename the devices
+leakage:
+	rm -rf $(RECORD_BUILD)/leakage
+	tclsh record/leakage.tcl $(RECORD_BUILD)/leakage record/leakage.md
+
+bias-shares:
+	rm -rf $(RECORD_BUILD)/shares
+	tclsh record/shares.tcl $(RECORD_BUILD)/shares record/bias_shares.md
