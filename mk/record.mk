@@ -25,6 +25,7 @@ fpn: build layout
 # CPU-seconds by bench of the runs that check leaves
 runtime:
 	tclsh record/runtime.tcl $(wildcard build/signoff/*/spec build/signoff/*/faults)
+
 # schematic view alone, since the extracted netlists rename the devices
 leakage:
 	rm -rf $(RECORD_BUILD)/leakage
