@@ -77,7 +77,7 @@ chold held 0 200f
 .control
 set num_threads=1
 save col held vref az hold tx vdd vpix i(vdd) i(vpix) vbp vbnc vbpc vrefx vrefy vbpl vbns iref
-tran 0.1n 10.65u 0 0.5n uic
+tran 0.1n 10.65u 0 1n uic
 let supply = v(vdd)[length(v(vdd)) - 1]
 let pixsupply = v(vpix)[length(v(vpix)) - 1]
 let half = supply / 2
