@@ -49,10 +49,10 @@ xsho out held ho_on ho_onb vdd vss tgate wn=6u lenn=0.3u wp=6u lenp=0.13u
 xdho held held ho_dmy ho_on vdd vss tgate wn=3.08u lenn=0.3u wp=3u lenp=0.13u
 
 * gain switches, static hv nmos from vpix so an unused group floats behind thick oxide
-* widths follow the group, 1.6k, 0.8k and 0.4 kohm at ss_cold, each pole near 2 GHz
+* 1.6, 1.6 and 0.8 kohm at ss_cold keep each group's pole at 1 GHz or more with little junction on sum
 xsgb sb gb_hv sum vss sg13_hv_nmos w=1.5u l=0.6u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xsgc sc gc_hv sum vss sg13_hv_nmos w=3u l=0.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xsgd sd gd_hv sum vss sg13_hv_nmos w=6u l=0.6u ng=2 as=1.59p ad=1.59p ps=10.06u pd=10.06u
+xsgc sc gc_hv sum vss sg13_hv_nmos w=1.5u l=0.6u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xsgd sd gd_hv sum vss sg13_hv_nmos w=3u l=0.6u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * wire estimates
 cw_sum sum vss 10f
