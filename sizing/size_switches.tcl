@@ -145,5 +145,80 @@ dict for {gate spec} $gates {
     record::line "$gate result: nmos $chosen_n, pmos $lp, r [format %.1f [expr {$r / 1e3}]] kOhm at 1 um, r*q [format %.2f [expr {$r * $charge * 1e12}]] ps, [format %.2f [expr {$r / $budget}]] um each for [format %.0f [expr {$budget / 1e3}]] kOhm"
 }
 
+# gain switches: hv nmos at the drawn length, gate at vpix, both terminals on the summing node
+set gain_levels {0.4 0.45 0.5 0.55 0.6 0.65}
+set gain_budget 2e3
+set gain_length 0.6u
+
+# widths as cds_switches draws them
+set gain_switches [dict create]
+set f [open [file join $here .. cells cds_switches.sp]]
+foreach line [split [read $f] \n] {
+    if {[regexp {^(xsg[bcd])\s.*sg13_hv_nmos\s+w=(\S+)\s+l=(\S+)} $line -> name width length]} {
+        if {$length ne $gain_length} {
+            error "$name is $length long, the record sweeps $gain_length"
+        }
+        dict set gain_switches $name $width
+    }
+}
+close $f
+if {[dict size $gain_switches] != 3} {
+    error "cells/cds_switches.sp holds [dict size $gain_switches] of the three gain switches"
+}
+
+proc gain_sweep {folder levels switches length} {
+    global corner
+    set text [spice::header "gain switches at $corner" $corner {}]
+    append text "\nvg g 0 {vpix}\nva a 0 0.4\nvb b 0 0.4\n"
+    dict for {name width} $switches {
+        append text "$name a g b 0 sg13_hv_nmos w=$width l=$length\n"
+    }
+    append text ".control\nset num_threads=1\n"
+    set j 0
+    foreach level $levels {
+        append text "alter va dc=$level\nalter vb dc=$level\nop\n"
+        foreach name [dict keys $switches] {
+            append text "let t=@n.$name.nsg13_hv_nmos\[gds\]\necho \"fig ${name}_$j \$&t\"\n"
+        }
+        incr j
+    }
+    append text ".endc\n.end\n"
+    set output [spice::run $folder gain $text]
+    set names {}
+    for {set m 0} {$m < $j} {incr m} {
+        foreach name [dict keys $switches] {
+            lappend names ${name}_$m
+        }
+    }
+    set figs [spice::figures $output $names]
+    set results {}
+    dict for {name width} $switches {
+        set resistances {}
+        for {set m 0} {$m < $j} {incr m} {
+            set g [dict get $figs ${name}_$m]
+            lappend resistances [list [lindex $levels $m] [expr {$g > 0 ? 1.0 / $g : 1e30}]]
+        }
+        dict set results $name [list $width [worst_r $resistances]]
+    }
+    return $results
+}
+
+record::section "gain: [lindex $gain_levels 0] to [lindex $gain_levels end] V, budget [format %.0f [expr {$gain_budget / 1e3}]] kOhm"
+record::line "hv nmos $gain_length long at the widths of cds_switches, gate at vpix, no pmos. r is the highest on-resistance over the range."
+record::line "switch  width  r_kohm"
+if {[catch {gain_sweep [file join $build gain] $gain_levels $gain_switches $gain_length} rows]} {
+    record::failure "gain switches" $rows
+    incr failures
+} else {
+    dict for {name row} $rows {
+        lassign $row width r
+        record::line [format "%-7s %-6s %.2f" $name $width [expr {$r / 1e3}]]
+        if {$r > $gain_budget} {
+            record::line "FAILED $name: [format %.2f [expr {$r / 1e3}]] kOhm over the budget"
+            incr failures
+        }
+    }
+}
+
 record::finish
 exit [expr {$failures > 0}]
