@@ -58,7 +58,7 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 ## Gain modes and the isolated bias
 
-**Floating plates without an operating point.** With the gain bits at x2, x4 or x8, the settle and offset decks stopped at their operating point (gmin and source stepping failed, 'timestep too small'), while x1 ran. An unused group's inner plate floats behind its off gain switch, so no DC path sets its level. A 1 GOhm shunt on every node found the point with the plates near ground, and 10 TOhm with them at 25 mV (deck copies at tt, not kept). The transient decks now start at x1 and move the gain bits to the mode 50 ns into auto-zero, as the sequencer moves them at the start of a reset phase. The AC decks (stab and noise) carry `rshunt=1e13`, 0.1 pA/V on every node, far below every conductance of their loops.
+**Floating plates without an operating point.** With the gain bits at x2, x4 or x8, the settle and offset decks stopped at their operating point (gmin and source stepping failed, 'timestep too small'), while x1 ran. An unused group's inner plate floats behind its off gain switch, so no DC path sets its level. A 1 GOhm shunt on every node found the point with the plates near ground, and 10 TOhm with them at 25 mV (deck copies at tt, not kept). The transient decks now start at x1 and move the gain bits to the mode 50 ns into auto-zero, as the sequencer moves them at the start of a reset phase. The AC decks (stab and noise) carry `rshunt=1e12`, 1 pA/V on every node, far below every conductance of their loops. At 1e13 the stab deck's operating point still failed at ss_hot with the plates floating (stab at ss_hot, extracted), and 1e12 finds it at every corner.
 
 **Parking an unused group.** A switch that parks an unused plate on fbp would give it a DC level without loading out, but in the transfer pulse out and fbp sit at ground while the summing node stays near 0.5 V. The parked plate then holds the gain switch's source at ground with its gate at ground, and an hv NMOS leaks 1.9 pA per um at ff_hot there against 0.08 pA per um with its source 0.1 V up (operating points of one device at ff, 85 C). A 1.5 um switch would lose about 0.56 fC in the 200 ns pulse, 1.4 mV at the column at x4, so the plates float, as planned.
 
