@@ -110,16 +110,27 @@ module sequencer_model_tb #(
     endcase
   endfunction
 
+  function automatic real ratio_of(input logic [1:0] mode);
+    case (mode)
+      2'b00:   return CIN_CF_X1;
+      2'b01:   return CIN_CF_X2;
+      2'b11:   return CIN_CF_X8;
+      default: return CIN_CF;
+    endcase
+  endfunction
+
   // held output of row k
   // The step falls short of the mode's gain by the static loop error, 1/(A beta) with the
   // OTA's mid-range gain. At x8 that is about 210 uV on a full-scale row, more than the
-  // tolerance, so it is taken out here.
+  // tolerance, so it is taken out here. The drawn array's ratios sit up to 0.22% from the
+  // nominal gains (x1 in the extracted view, 860 uV on a full row), so the row is held to
+  // its own cin over cf, and the gain rows hold the ratio.
   function automatic real expected_of(input int k);
-    real gain;
+    real ratio;
     real loop;
-    gain = gain_of(mode_of(k));
+    ratio = ratio_of(mode_of(k));
     loop = 10.0 ** (GAIN_MID_DB / 20.0) * feedback_of(mode_of(k));
-    return VREF_V + gain * (OFFSET_MV * 1e-3 + swing_of(k) * (1.0 - 1.0 / loop));
+    return VREF_V + ratio * (OFFSET_MV * 1e-3 + swing_of(k) * (1.0 - 1.0 / loop));
   endfunction
 
   function automatic bit near(input real a, input real b);

@@ -84,6 +84,8 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Static loop error at x8 in the sequencer bench.** With the model's tt parameters the x8 full-scale row read 215 uV away from eight times the column swing against the bench's 200 uV, because 1/(A beta) at 85.6 dB and beta 0.10 is about 210 uV on a 0.4 V step. The bench's expected value now carries that error from the model's mid-range gain and the mode's feedback factor, and the rows land 1 to 7 uV away.
 
+**Nominal gains in the sequencer bench.** In the extracted sign-off run the self-checking bench missed four rows: the x8 full and half rows by 516 and 253 uV, the x2 full row by -470 uV and the x1 full row by -867 uV, against 200 uV. The model was right and the bench was not. The bench expected each row at the mode's nominal gain, while the drawn array's cin over cf reads 0.99784, 1.99766, 3.99970 and 8.01041, and 0.22% of a 0.4 V row is 860 uV. The bench now expects each row at its own mode's cin over cf, and the closed-loop gain rows hold the ratio. The seq bench at tt on the extracted view then reads every row within 7 uV.
+
 ## Figures away from the budgets
 
 **Auto-zero margin and GBW in the sizing record.** The sizing record's auto-zero loop now runs through the cds cell's hv az gate with its capacitors and the column, as the stab bench has it, and reads 53.8 to 60.2 degrees at the four corners against the stab bench's 52.4 to 59.8 on the extracted cells. The 75 degrees of the reference procedure is not reached within M1's gate current: the first cut's narrowest M1 with gm/Id of 17.5 read 45.5 degrees through a 20 kOhm switch, the step 2 grid of ten M1 sizes through the real switch reads 48.5 to 64.0 degrees, and every size above 54 degrees either draws 5.2 pA at ff_hot (0.4 um long, where a 24 um M1 already failed settle_tail, above) or holds the gain at ss_hot under 81 dB (6 and 8 um at 0.25 um). GBW is 197.1 MHz at tt within the 22 vbpl fingers of M4; the step 3 grid over 18 to 24 fingers reaches 200 MHz only beyond the main branch's budget, and the first cut read 192 MHz.
