@@ -7,6 +7,11 @@ set full_scale 0.4
 set step_time 500e-9
 set end_time 1.5e-6
 
+# The summing node floats from the release at 300 ns, and the release's own settling has
+# faded by 440 ns at every corner, so the drift up to the step is the node's leakage alone.
+set leak_from 440e-9
+set leak_to 499e-9
+
 proc fail {message} {
     puts "model: FAILED, $message"
     exit 1
@@ -29,9 +34,6 @@ if {[catch {
     set ota [ota_text [slurp $netlist] [lindex $argv 0]]
     set p [params::extract $folder $header $netlist $ota]
     set p [params::bench $p $env(SIGNOFF_VDD)]
-    set handle [open [file join $folder parameters.txt] w]
-    puts $handle $p
-    close $handle
 
     # transistors: the settle deck, with its held output and column written out
     set wave [file join $folder settle_held.txt]
@@ -40,6 +42,13 @@ if {[catch {
     set transistor_figures [params::figures $log]
     set rows [lmap row [params::transient $wave 2] {lrange $row 0 1}]
     lassign [params::settle_error $rows $step_time $end_time] transistor_at60 transistor_err60 transistor_final
+
+    # summing-node leakage, out drifts by -i/cf
+    set cf_ff [expr {[dict get $p cin_ff] / [dict get $p cin_cf]}]
+    dict set p leak_pa [expr {-[params::drift $rows $leak_from $leak_to] * $cf_ff * 1e-3}]
+    set handle [open [file join $folder parameters.txt] w]
+    puts $handle $p
+    close $handle
 
     # model: the same step
     set model_wave [file join $folder model_settle.txt]
@@ -91,5 +100,6 @@ puts [format "slew_v_us = %.2f" [expr {min([dict get $p slew_up_v_us], [dict get
 puts [format "gain = %.5f" [expr {($model_final - $model_before) / 0.1}]]
 puts [format "transistor_err60_uv = %.3f" [expr {$transistor_err60 * 1e6}]]
 puts [format "err60_uv = %.3f" [expr {$model_err60 * 1e6}]]
+puts [format "err60_diff_uv = %.3f" [expr {($model_err60 - $transistor_err60) * 1e6}]]
 puts [format "agree_pct = %.5f" [expr {abs($transistor_at60 - $model_at60) / $full_scale * 100.0}]]
 puts [format "inl_pct = %.6f" $inl]

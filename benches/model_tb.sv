@@ -8,6 +8,8 @@ module model_tb #(
   parameter real OFFSET_MV, AZ_LEVEL_V, FEEDBACK, CIN_CF, HOLD_NS, VDD_V,
   parameter real FEEDBACK_X1, FEEDBACK_X2, FEEDBACK_X8, CIN_CF_X1, CIN_CF_X2, CIN_CF_X8,
   parameter real COL_TAU_NS,
+  parameter real LEAK_PA = 0.0,
+  parameter real CIN_FF = 400.0,
   parameter real RESET_V = 1.0,
   parameter real SWING_V = 0.1,
   parameter real VREF_V = 0.4,
@@ -34,7 +36,7 @@ module model_tb #(
     .OFFSET_MV(OFFSET_MV), .AZ_LEVEL_V(AZ_LEVEL_V), .FEEDBACK(FEEDBACK), .CIN_CF(CIN_CF),
     .FEEDBACK_X1(FEEDBACK_X1), .FEEDBACK_X2(FEEDBACK_X2), .FEEDBACK_X8(FEEDBACK_X8),
     .CIN_CF_X1(CIN_CF_X1), .CIN_CF_X2(CIN_CF_X2), .CIN_CF_X8(CIN_CF_X8),
-    .HOLD_NS(HOLD_NS), .VDD_V(VDD_V), .STEP_NS(STEP_NS)
+    .HOLD_NS(HOLD_NS), .VDD_V(VDD_V), .LEAK_PA(LEAK_PA), .CIN_FF(CIN_FF), .STEP_NS(STEP_NS)
   ) dut (
     .az(az), .fb(fb), .hold(hold), .gain(gain), .col(col), .vref(vref), .out(out), .held(held), .sum(sum)
   );

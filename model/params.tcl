@@ -511,6 +511,17 @@ proc params::overrides {module parameters} {
         }
         lappend flags -P$module.$name=[format %.9g $value]
     }
+
+    # leakage comes from the model bench's settle run, which the sequencer bench does not make
+    if {[dict exists $parameters leak_pa]} {
+        foreach {key name} {leak_pa LEAK_PA cin_ff CIN_FF} {
+            set value [dict get $parameters $key]
+            if {![finite $value]} {
+                error "model: $key is not a number: $value"
+            }
+            lappend flags -P$module.$name=[format %.9g $value]
+        }
+    }
     return $flags
 }
 
@@ -541,6 +552,40 @@ proc params::settle_error {rows step end} {
         }
     }
     list $at60 $worst $final
+}
+
+# least-squares slope in V/s of rows of t and v between two times
+proc params::drift {rows from to} {
+    if {$to <= $from} {
+        error "drift: the window ends before it starts"
+    }
+    set times {}
+    set values {}
+    set previous ""
+    foreach row $rows {
+        lassign $row t v
+        if {$previous ne "" && $t <= $previous} {
+            error "drift: time does not increase at [format %g $t] s"
+        }
+        set previous $t
+        if {$t >= $from && $t <= $to} {
+            lappend times $t
+            lappend values $v
+        }
+    }
+    set count [llength $times]
+    if {$count < 10} {
+        error "drift: $count points from [format %g $from] to [format %g $to] s, 10 needed"
+    }
+    set mean_t [expr {[tcl::mathop::+ {*}$times] / $count}]
+    set mean_v [expr {[tcl::mathop::+ {*}$values] / $count}]
+    set stt 0.0
+    set stv 0.0
+    foreach t $times v $values {
+        set stt [expr {$stt + ($t - $mean_t) ** 2}]
+        set stv [expr {$stv + ($t - $mean_t) * ($v - $mean_v)}]
+    }
+    expr {$stv / $stt}
 }
 
 proc params::interpolate {rows time} {

@@ -24,6 +24,8 @@ module readout #(
   parameter real CIN_CF_X8,
   parameter real HOLD_NS,            // hold switch time constant into its load
   parameter real VDD_V,              // output rails are 0 and VDD_V
+  parameter real LEAK_PA = 0.0,      // current into the floating summing node
+  parameter real CIN_FF = 400.0,     // cin in fF, for the leakage's rate
   parameter real STEP_NS = 0.01      // integration step
 ) (
   input  logic az,
@@ -52,6 +54,8 @@ module readout #(
   localparam real KQ = 1.0 - $exp(-WQ * STEP_NS);
   localparam real K2 = 1.0 - $exp(-W2 * STEP_NS);
   localparam real KH = 1.0 - $exp(-STEP_NS / HOLD_NS);
+  // leakage in V/ns on cin; the summing node's capacitance is cin over a
+  localparam real LEAK = LEAK_PA * 1.0e-12 / (CIN_FF * 1.0e-15) * 1.0e-9;
 
   // 1/A(v) through the three levels, g(v) = c0 + c1 u + c2 u^2 with u = v - 0.6
   localparam real G_LOW = 10.0 ** (-GAIN_LOW_DB / 20.0);
@@ -126,6 +130,7 @@ module readout #(
       sum = out;
     end else begin
       if (fb) vfb = out;
+      q = q + LEAK * a * STEP_NS;
       sum = q + a * col + b * vfb;
     end
 

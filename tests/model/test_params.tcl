@@ -103,6 +103,60 @@ set backward [lreplace $straight 5 5 [list 0.05 0.12]]
 lassign [params::linearity $backward] inl dnl
 expect "step backwards" [expr {$dnl <= -2.0}] "dnl [format %.3f $dnl] steps"
 
+# drift of a known line after a decaying release, with uneven steps
+proc drift_case {slope} {
+    set rows {}
+    set t 0.0
+    while {$t < 600e-9} {
+        lappend rows [list $t [expr {0.4 + $slope * $t + 2e-3 * exp(-$t / 10e-9)}]]
+        set t [expr {$t + ($t < 300e-9 ? 0.3e-9 : 1.1e-9)}]
+    }
+    return $rows
+}
+set rising [params::drift [drift_case 12.5] 440e-9 499e-9]
+expect "rising drift" [near $rising 12.5 1e-3] "[format %.4f $rising] V/s, expected 12.5"
+set falling [params::drift [drift_case -33.0] 440e-9 499e-9]
+expect "falling drift" [near $falling -33.0 1e-3] "[format %.4f $falling] V/s, expected -33"
+expect_error "drift window reversed" {params::drift [drift_case 12.5] 499e-9 440e-9}
+expect_error "drift window after the waveform" {params::drift [drift_case 12.5] 700e-9 800e-9}
+expect_error "drift of a waveform out of order" {params::drift [lreverse [drift_case 12.5]] 440e-9 499e-9}
+
+# leakage of the model's summing node: out drifts by -i/cf, cf = 400 fF over the ratio
+set leak_parameters {gain_low_db 84.3 gain_mid_db 85.7 gain_high_db 86.0 feedback 0.1767
+    gbw_mhz 157.4 doublet_zero_mhz 68.9 doublet_pole_mhz 61.9 high_zero_mhz 82.1
+    high_pole_mhz 207.1 pole2_mhz 207.4 cin_cf 4.0 cin_cf_x1 1.0 cin_cf_x2 2.0 cin_cf_x8 8.0
+    feedback_x1 0.44 feedback_x2 0.295 feedback_x8 0.099 slew_up_v_us 55.1 slew_down_v_us 30.8
+    offset_mv 0.0 az_level_v 0.42 vdd_v 1.2 col_tau_ns 1.8 hold_ns 0.14}
+proc leak_case {name current} {
+    global build leak_parameters root
+    set folder [file join $build leak_$name]
+    file delete -force $folder
+    file mkdir $folder
+    set parameters $leak_parameters
+    if {$current ne ""} {
+        dict set parameters leak_pa $current
+        dict set parameters cin_ff 400.0
+    }
+    set sources [list [file join $root model readout.sv] [file join $root benches model_tb.sv]]
+    set path [file join $folder model.txt]
+    params::simulate $folder leak_$name $sources model_tb $parameters \
+        [list -Pmodel_tb.MODE=0 -Pmodel_tb.SETTLE_NS=600 "-Pmodel_tb.OUT_FILE=\"$path\""]
+    set rows {}
+    foreach row [params::table $path 3] {
+        lappend rows [list [expr {[lindex $row 0] * 1e-9}] [lindex $row 1]]
+    }
+    params::drift $rows 800e-9 1090e-9
+}
+set without [leak_case none ""]
+set outward [leak_case outward -2.0]
+set inward [leak_case inward 2.0]
+expect "model without leakage" [expr {abs($without) < 0.05}] "[format %.3f $without] V/s"
+expect "current out of the summing node" [expr {abs($outward - $without - 20.0) < 0.2}] \
+    "[format %.3f [expr {$outward - $without}]] V/s, expected 20"
+expect "current into the summing node" [expr {abs($inward - $without + 20.0) < 0.2}] \
+    "[format %.3f [expr {$inward - $without}]] V/s, expected -20"
+expect_error "leakage that is not a number" {params::overrides model_tb [dict merge $leak_parameters {leak_pa nan cin_ff 400.0}]}
+
 # missing and garbled output
 expect_error "garbled netlist" {fit_case known_doublet_garbled}
 expect_error "missing waveform" {params::transient [file join $build no_such_case out.txt] 1}
