@@ -104,6 +104,12 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 **Slew of the model.** The largest rate of change between 0.45 and 0.75 V read 1675 V/us up, from the kick of a 0.1 ns column edge through cin and cf. The slew rates are now the mean rates from 0.5 to 0.7 V after a double full-scale step and back (61 and 33 V/us at tt in the model bench of the extracted sign-off run). A hard limit then left the model's first 20 ns ahead of the transistors, whose time constant falls from about 7 to 5 ns as the input error shrinks. The model limits its rate softly, as the slew rate times the hyperbolic tangent of the linear rate over it.
 
+**Summing-node leakage missing from the model.** On the extracted view the model's err60 read 27.6, 19.8, 87.0 and 42.6 uV against the transistors' 43.5, 24.2, 87.3 and 87.2 uV at tt, ss_cold, ss_hot and ff_hot, 44.6 uV short at ff_hot (model bench, one `signoff sim` run per corner). The transistors' held output drifts at 12.6, 5.7, 4.0 and 33.7 uV/us in the last 60 ns before the step and at 12.7, 5.6, 4.0 and 33.7 uV/us after it, so the drift is not part of the settling but a current out of the floating summing node, 1.28, 0.58, 0.40 and 3.44 pA over the 101.8 fF that params::capacitors gives cf from the drawn area. The kit's capacitor corners move cf, so the current at ff_hot is nearer the 3.3 pA that record/leakage.md finds device by device, almost all of it M1's gate tunnelling. Because err60 is taken against the 1 us value, the drift adds 11.9, 5.2, 3.8 and 31.6 uV to it. The model bench now takes the current from the slope of the transistors' held output between 440 and 499 ns of its own settle run, before the step, and the model integrates it on the summing node's capacitance, so the output drifts by the current over cf in every mode. In the same runs the model reads 39.4, 25.2, 90.7 and 74.3 uV, and err60_diff_uv (model less transistors) reads -4.1, +1.0, +3.3 and -12.9 uV. On the schematic view it moves from -7.5 to +5.3 uV at tt and from -24.8 to +9.7 uV at ff_hot (the same bench before and after, those two corners only). The sequencer bench makes no settle run and keeps the current at zero.
+
+**Slow part left out of the model.** With the drift taken out, the transistors still settle behind the model at ff_hot: 972 against 780 uV at 42 ns, 55.7 against 42.6 uV at 60 ns and 5.0 against 1.4 uV at 81 ns. The main loop's gain there is an integrator, |T| times frequency flat within 0.1% from 1 to 15 MHz, and it crosses at 25.7 MHz with the servo at out 0.6 V and at 26.1 MHz at 0.8 V (copies of the model bench's main-loop deck, not kept), so no doublet of the small-signal loop accounts for the lag. The bias lines that the settle deck prints point at the step's large-signal kick instead: vrefx is 2.7 mV off 10 ns after the step and still 33 uV off at 60 ns at ff_hot (17 uV at tt). A slow part fitted as a drift and one exponential from 80, 90 or 100 ns reads 36 to 38 uV at 60 ns with 10.3 to 10.5 ns at ff_hot, more than the whole difference, and from 70 ns at tt it takes the main pole itself (8 ns), because the fit cannot tell the slow part from the main settling's tail. A doublet of that size would carry the model past the transistors, so the model has none, and the 12.9 uV at ff_hot is the largest difference of the four corners.
+
+**Loop gain at 1 kHz under the OTA's gain times the feedback factor.** The main loop's return ratio at 1 kHz reads 2.39, 2.27, 1.61 and 2.87 dB under ota_dc's gain at out 0.6 V times the feedback factor at 2 MHz at tt, ss_cold, ss_hot and ff_hot (2572 against 3388 at tt, main-loop runs of the model bench on the extracted view). The OTA keeps its gain in the loop deck, where v(drive)/v(sum) reads within 0.06 dB of ota_dc at every corner, and the summing node's shunts take no part, because rshunt and the servo are 1 TOhm each against the node's 280 MOhm of reactance at 1 kHz and the az switch is off. What falls is v(sum)/v(load), 0.1363 at 1 kHz against 0.1767 at 2 MHz at tt (2.26 dB, and 2.21, 1.53 and 2.03 dB at the other corners). The loop is broken between the OTA's output (drive) and the cds output (load), where drive swings T times load, and every capacitance from drive to the summing node stays closed around the OTA as a local loop. The extracted OTA holds 6.88 aF of wiring between in and out, and M1's gate-drain capacitance sees drive through x, which follows the output at 5.2e-4 (x over load is -1.357 at 1 kHz in a copy of the tt deck that saves x). With the OTA's 85.7 dB these make a local loop gain of about 0.30 against the node's 0.55 pF, which divides the return ratio by 1.30. Without the 6.88 aF the same deck reads 3110 at 1 kHz, 0.75 dB under the product, and v(sum)/v(load) 0.1656. The 0.57 dB left in the feedback factor is about 1.9 aF seen from drive, which a gate-drain capacitance of about 3.7 fF on M1 gives through x. The last 0.07 to 0.89 dB is the current run's share, the OTA's output impedance against the feedback network and the held load (2572 against v(drive)/v(load) alone of 2626 at tt, 1830 against 2028 at ff_hot). In the closed loop drive and load are one node and these capacitances add about 8 aF to cf, so the return ratio at 1 kHz is no measure of the static loop gain, and the model takes ota_dc's gain and the feedback factor at 2 MHz. The local loop falls with the OTA's gain above its dominant pole near 12 kHz and is gone by 1 MHz, so the margins at the crossing are not affected.
+
 **Booster faults that left the settling alone.** A planted fault must move a figure of the model. A booster tail drawn 3.6 um wide in place of 36 um broke the operating point, so ota_dc found no working point at out 0.4 V and the model bench stopped. An input pair drawn 3.6 um wide lowered the OTA's gain to 78.3 dB at out 0.4 V but left the settling as it was, with 10.9 uV at 60 ns on the transistors and 10.3 uV on the model (model bench at tt on patched copies). The planted fault is M2 drawn 7 um long in place of 0.7 um, whose gate loads the NMOS-cascode booster ten times more: the transistors ring and read 13 mV at 60 ns, and the model 1.08 mV, so the row on the model's settling error catches it. In the fault runs of `make check` the model reads 380 to 5781 uV over the four corners on the extracted view and 251 to 4358 uV on the schematic view.
 
 **Parameter named ln.** A length parameter called ln failed every expression, because ngspice reads ln as the natural logarithm. The parameters have other names.
