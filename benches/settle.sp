@@ -44,7 +44,7 @@ chold held 0 200f
 .options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
 .control
 set num_threads=1
-tran 0.05n 1.505u 0 0.2n
+tran 0.05n 1.505u 0 0.5n
 wrdata held.txt v(held)
 let t0 = 500e-9
 let before = -1

@@ -482,7 +482,7 @@ proc params::extract {folder header netlist ota} {
     dict set result slew_up_v_us [expr {$up / 1e6}]
     dict set result slew_down_v_us [expr {$down / 1e6}]
 
-    set extra "meas tran out_az avg v(out) from=150e-9 to=190e-9\necho \"az_level_v = \$&out_az\""
+    set extra "meas tran out_az avg v(out) from=70e-9 to=95e-9\necho \"az_level_v = \$&out_az\""
     set log [run $folder model_offset [deck [file join $root benches offset.sp] $header $netlist $extra]]
     set figures [figures $log]
     dict set result offset_mv [figure $figures offset_mv]
