@@ -242,3 +242,145 @@ Second round of the design review
      - tests/bench/test_stab.tcl (a netlist without ota, a plain ota under the extracted view, an
        extracted ota, a wrong view name), run by ``make test``; the extracted run's stab reads the
        extracted netlist.
+
+Third round of the design review
+--------------------------------
+
+The third round read the plan for the gain modes, the drawing of the remaining leaves and the CI
+budget. Its fixes were made in the plan and are built as stated below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - R16
+     - An unused Cf group's floating plate drains through its off lv fb switch while out sits at its
+       low rail in the transfer pulse, 5 pA over the pulse uses the whole function row.
+     - serious
+     - Every group's outer plate stays on fbp behind the one fb and fbrst pair. The inner plates of
+       groups B, C and D sit behind static hv gain switches (1.5, 1.5 and 3 um at 0.6 um, 1.55 and
+       0.77 kOhm at ss_cold in the switch sizing record), driven from vpix by level shifters. No lv
+       device connects out or fbp to a floating plate.
+     - The channel bench reads an x8 over-range row and then a dark x4 row and a full x1 row at every
+       corner (function_modes, err_modes_mv 0.43 to 0.55 mV against 2 mV), beside the x4 rows of
+       function and transfer_recovery.
+   * - R17
+     - An unused group's reset injection is not stored by the auto-zero, 1.1 to 4 mV at the column.
+     - serious
+     - The gain switches move only while az holds the summing node, and no switch that moves during
+       a read touches an inner plate. The hold dummy is 3.08 um, which nulls the hold pedestal
+       between x1 and x4 (Design failures, 'Hold pedestal in the x1 mode').
+     - offset_x1 and offset_x8, 30 samples each at tt, ss_cold and ff_hot (mean and 3 sigma within
+       1.5 mV), beside offset and offset_extremes at x4.
+   * - R18
+     - The x8 tail doubles the leakage drift, and M1's gate area is no lever.
+     - serious
+     - The x8 tail row is referred to the column, 80 uV at the output. The summing node's leakage is
+       traced device by device (``make leakage``): M1's gate tunnelling is 99.5 to 100% of it, and
+       a shorter M1 loses the gain row at ss_hot. The settle bench prints the leakage from the
+       drift (sum_leak_pa) at every corner and mode.
+     - settle_tail_x8 at every corner (57.6 uV at ff_hot in the extracted run) and record/leakage.md
+       at ff_hot and the fast cold crossing.
+   * - R19
+     - The mode rows add 3 to 4.6 minutes on 8 cores, and CI was already over 30 minutes.
+     - serious
+     - Mode rows in the extracted view only, each as a deck parameter of an existing deck, the mode
+       change and over-range rows in the channel bench's transient, and shorter offset and settle
+       decks (Design failures, 'Auto-zero level read after the release' and 'Settle deck's largest
+       step'). No row, corner, view or sample was dropped.
+     - The clean-clone CI time, its CPU-minutes and the CPU-seconds by bench in the README
+       (``make runtime``).
+   * - R20
+     - The three-times booster floor fails at x2, and at ss_hot the n booster crosses at 2.1 times
+       x2's main crossing.
+     - minor
+     - The floor holds at x4 and x8. x1 and x2 are held by their own settling and tail rows, and
+       the stab bench prints each booster crossing's ratio to the main crossing.
+     - pm_main_x1 and pm_main_x2 (86.4 to 91.5 degrees), ratio_boostn_main and ratio_boostp_main
+       (1.84 to 2.71 at x1 and x2, 3.74 to 6.96 at x4 and x8), settle_60ns_x1 and x2, settle_tail_x1
+       and x2, all in the extracted run.
+   * - R21
+     - Drawn leaves drop their wire estimates from the schematic view.
+     - minor
+     - The drawn leaves carry no wire capacitors. cells/wires.sp holds their estimates, and only the
+       schematic view adds it.
+     - pm_autozero and offset on the schematic view with cells/wires.sp.
+   * - R22
+     - A per-net limit of 20 uV is not referred to the output and has no tail clause.
+     - serious
+     - The budget is the slow part of the held output, fitted by the settle bench's post script and
+       held at 20 uV at 60 ns at x1, x4 and x8. Each shared net's deviation from its own 1.5 us level
+       is printed at 10, 40, 60 and 150 ns without a row.
+     - slow_part_x1, slow_part and slow_part_x8, and ``make bias-shares`` (record/bias_shares.md),
+       which holds one net at a time at its own level.
+   * - R23
+     - A low impedance on every shared net needs 25 to 35 uA, beyond the power row.
+     - serious
+     - The booster devices whose drains swing take about 5 uA of bias diodes of their own inside the
+       OTA, and vbpl's diode carries 5 uA (Design failures, 'Bias kick through M4').
+     - The settle bench's slow part and channel power at tt, 175.2 uW at x4 and 172.8 to 176.2 uW
+       in the other modes.
+   * - R24
+     - 20 uV on a 0.75 V net is two to three simulator tolerances.
+     - minor
+     - Each net's level is its own 1.5 us value in the same run, and the gated figure is at the
+       output.
+     - The settle bench's bias lines.
+   * - R25
+     - x1 and the overloads kick the bias nets harder than the x4 step.
+     - minor
+     - The slow part is held at x1 and x8 as well, and the channel bench prints the bias nets 60 ns
+       after the tx fall and at the hold edge of every row, which includes the ff_hot overload and
+       the x8 over-range row.
+     - slow_part_x1 and slow_part_x8, and the channel bench's bias lines.
+
+Review of the signed-off revision
+---------------------------------
+
+The revision that met the specification was read again with the gain modes, and five repairs were
+asked for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 30
+
+   * - Repair
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - 1
+     - ota_gain was met by 0.56 dB at ss_hot, and a mismatch sample there read 79.8 dB.
+     - @REPAIR1_FIX@
+     - ota_gain_mismatch_ss_hot, 30 samples at ss_hot. @REPAIR1_STATE@
+   * - 2
+     - The x4 tail read 28.6 uV at ff_hot from about 3.4 pA into the summing node.
+     - ``make leakage`` sums every current into the summing node device by device at ff_hot and the
+       fast cold crossing, and M1's gate tunnelling is 99.5 to 100% of it. The settle bench prints
+       the current from the drift (sum_leak_pa). No device allows a cut: a shorter M1 loses the
+       gain row at ss_hot, and the hv switches on the node leak 7 fA or less each.
+     - record/leakage.md, and sum_leak_pa of the settle bench (3.37 pA at ff_hot at every mode in
+       the extracted run).
+   * - 3
+     - CI took 27.7 to 32.8 minutes and 147 CPU-minutes before the modes.
+     - The means of R19.
+     - The README's CI times and its table of CPU-seconds by bench. @REPAIR3_STATE@
+   * - 4
+     - The drawn OTA's cell lost its wire estimates, so the schematic view ran without them.
+     - cells/wires.sp, included by the schematic view alone.
+     - The schematic sign-off run.
+   * - 5
+     - The output step kicks the shared bias nets, and a 14.5 to 16.5 ns exponential of 13 to 65 uV
+       at 60 ns remained after 70 ns.
+     - The booster devices whose drains swing have bias diodes of their own inside the OTA, vbpl's
+       diode carries 5 uA, and the PMOS-cascode booster's tail diode is fed from vbp (Design
+       failures, 'Bias kick through M4' and 'Local diode fed from vbpl'). The startup bench watches
+       the new nodes. The model takes the summing node's leakage from the held output's slope
+       before the step, and the loop gain at 1 kHz is traced to the deck's break point (Design
+       failures, 'Loop gain at 1 kHz under the OTA's gain times the feedback factor').
+     - slow_part_x1, slow_part and slow_part_x8, ``make bias-shares``, and the model bench's
+       err60_diff_uv (-12.9 to +3.3 uV at x4 in the extracted view). @REPAIR5_STATE@

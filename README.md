@@ -115,6 +115,25 @@ az switch) carry up to 3.6 V at ff_hot, while the SG13G2 Process Specification g
 thick-oxide devices' gate voltage. The specification's vpix range allows 3.6 V, and the channel is
 specified there; the stress is stated here and in the datasheet, not designed away.
 
+## Design review, third round
+
+The third round of the design review (R16 to R25) and the repairs of the signed-off revision are
+entered with their fixes in the design review document (doc/design_review.rst). Each finding is
+covered by these runs:
+
+| Id | Finding | Covered by |
+|---|---|---|
+| R16 | An unused group's plate drained through an off lv switch | function_modes on the channel bench (x8 over-range row, then dark x4 and full x1 rows) at every corner, beside function and transfer_recovery |
+| R17 | An unused group's reset injection left on its plate | offset_x1 and offset_x8, 30 samples at tt, ss_cold and ff_hot |
+| R18 | The x8 tail and the summing node's leakage | settle_tail_x8 at every corner, sum_leak_pa of the settle bench, `make leakage` |
+| R19 | The CI budget | the CI times and the CPU-seconds by bench below (`make runtime`) |
+| R20 | The booster floor at x2 | pm_main_x1 and pm_main_x2 with each booster's ratio to the main crossing, settle_60ns and settle_tail at x1 and x2 |
+| R21 | Wire estimates of the drawn leaves | cells/wires.sp in the schematic view's run |
+| R22 | A per-net limit not referred to the output | slow_part_x1, slow_part and slow_part_x8, `make bias-shares` |
+| R23 | Low impedance on every shared net beyond the power row | the slow-part rows and power at tt in every mode |
+| R24 | Simulator tolerance on a 0.75 V net | each net's deviation from its own 1.5 us level, printed by the settle bench |
+| R25 | x1 and the overloads kick the bias nets harder | slow_part_x1, slow_part_x8, and the bias lines of the channel bench |
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the root of a clone:
@@ -140,6 +159,7 @@ line is its verdict, and only SIGNOFF PASS is signed off.
 | `make sizing-switches` | the switch length sweep at ss_cold, recorded in sizing/record/switches.txt |
 | `make layout` | draws ota and cds_caps with Magic from layout/*.tcl into build/layout |
 | `make layout-rules` | LU.b and wide-metal spacing on both drawn cells |
+| `make layout-ratio` | cin over cf of every mode from the extracted array, against the nominal gains |
 | `make layout-png` | the pictures of the drawn cells in doc/, with KLayout |
 | `make crossings` | each block's shortest bench at the four crossings, recorded in record/crossings.md |
 | `make mismatch` | the mismatch samples, recorded in record/mismatch.md |
@@ -148,6 +168,7 @@ line is its verdict, and only SIGNOFF PASS is signed off.
 | `make flow` | the sequencer through the stock OpenROAD flow on ihp-sg13g2, with its violations and slack |
 | `make ramp` | a 1024-read ramp on the model, recorded in record/ramp.md |
 | `make fpn` | the 256-column fixed-pattern study on the model, recorded in record/fpn.md |
+| `make runtime` | the CPU-seconds by bench of the runs that `make check` leaves |
 | `make plots` | the datasheet's figures in doc/, drawn with gnuplot from the sign-off runs |
 | `make datasheet` | doc/datasheet.md and the results table of this file, from the sign-off runs |
 
