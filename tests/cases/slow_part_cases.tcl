@@ -30,3 +30,29 @@ proc slow_case::write {path t0 final a tau drift {main_a 0.0} {main_tau 6e-9} {s
     close $handle
     return $path
 }
+
+# the same waveform at a fixed pitch, for runs with too few points
+proc slow_case::sparse {path t0 pitch stop} {
+    set handle [open $path w]
+    for {set time 0.0} {$time <= $stop} {set time [expr {$time + $pitch}]} {
+        set value 0.4
+        if {$time >= $t0} {
+            set value [expr {0.8 - 0.4 * exp(-($time - $t0) / 6e-9)}]
+        }
+        puts $handle [format " %.15e  %.15e" $time $value]
+    }
+    close $handle
+    return $path
+}
+
+# a copy with one line replaced
+proc slow_case::garble {source path number text} {
+    set handle [open $source r]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    lset lines [expr {$number - 1}] $text
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}

@@ -94,6 +94,24 @@ Each entry is a failure met while the channel was built, with its cause and the 
 
 ## Benches and tools
 
+**Slow part read on the main settling.** The settle bench's post script fitted a constant, a drift and one exponential from 70 ns after the step. That held while the main closed-loop time constant was 5.5 to 6 ns. On the extracted view it is about 7 ns at x4 at ss_hot and 10.5 ns at x8, so the exponential after 70 ns was the main settling itself. In the extracted sign-off run the x8 figures equalled err60 (843 and 2003 uV), and the x4 figures took 8 to 9.9 ns time constants. The script now fits a constant, a drift and two exponentials from 20 ns after the step, with both time constants on a log grid and refined by Nelder-Mead, and reports the slower exponential as slow_uv and slow_tau_ns and the faster one as main_tau_ns. With plain weights the first nanoseconds, where the main settling is still tens of mV and not yet exponential, chose both time constants (3.8 and 5.6 ns at tt at x4). Each point is therefore weighted by the inverse square of the error still ahead of it plus 0.5 uV, which lies above the tail's bend over the last microsecond (up to 0.27 uV).
+
+The window starts 20 ns after the step. The x1 main pole (about 2.2 ns) reads 1.7 ns from a start at 25 ns and is lost from 30 ns. At 20 ns the local time constant at x4 and x8 is within 20% of its small-signal value, and starts at 15 and 25 ns move the x4 figures by at most 12%. A fit takes about 1 s per held output. The slow part is decided absent, with slow_uv at 0 and the reason printed, when the two time constants lie within a ratio of 1.3, when two exponentials fit less than 1.5 times better than the main pole alone, or when the slower exponential holds under 0.05 uV at 60 ns. An exponential counts as the main pole when, taken back to the step, it holds at least a tenth of the step. An unparsed line, a run that ends before 250 ns after the step, fewer than 100 points or a fit without a number still fail the script.
+
+The held outputs of the extracted sign-off run, refitted with the new script, read:
+
+| Corner | Gain | slow_uv before | slow_tau_ns before | slow_uv | slow_tau_ns | main_tau_ns |
+|---|---|---|---|---|---|---|
+| tt | 4 | 26.0 | 8.0 | 9.7 | 10.5 | 5.55 |
+| ss_hot | 4 | 60.7 | 9.1 | 17.9 | 12.9 | 6.12 |
+| ff_hot | 4 | 41.8 | 9.9 | 24.0 | 11.6 | 5.71 |
+| ff_hot | 8 | 2003 | 10.6 | 0.19 | 111 | 10.58 |
+| ss_cold | 8 | 843 | 8.9 | 0.20 | 197 | 8.91 |
+| tt | 1 | 8.3 | 7.8 | 5.3 | 10.5 | 2.17 |
+| ss_hot | 1 | 23.8 | 9.5 | 7.5 | 14.7 | 2.23 |
+
+At x4 the slow part at ff_hot is above the 20 uV of slow_part. At x8 no slow exponential is distinct from the main pole, and the second exponential follows the tail's bend. At x1 at ss_hot the slow part rises and falls within 60 ns, which one exponential follows to 0.79 uV rms from 60 ns on.
+
 **Ports of the routed sequencer.** The flow's new port check first failed because the routed block also lists VDD and VSS. Ports are filtered by signal type.
 
 **Run folder of the model's decks.** The settle deck writes held.txt for its post script, and the model bench's copy of the deck wrote it at the project's root. The model's decks run in their own run folder.
