@@ -82,7 +82,7 @@ proc recovers {name slow_a slow_tau main_tau drift} {
 }
 recovers main_6_slow_15 1.5e-3 15e-9 6e-9 20.0
 recovers main_10_slow_20 -1e-3 20e-9 10e-9 10.0
-recovers main_2_slow_10 1e-3 10e-9 2.5e-9 3.0
+recovers main_2.5_slow_10 1e-3 10e-9 2.5e-9 3.0
 recovers main_6_slow_12 -2e-3 12e-9 6e-9 -5.0
 
 # main pole alone: the slow part is decided absent, and the note says why
@@ -143,7 +143,7 @@ lassign [run_script $folder 500e-9] status output
 expect "run to 200 ns after the step fails" [expr {$status != 0 && [string match "*FAILED*250 ns needed*" $output]}] $output
 slow_case::sparse [file join $folder held.txt] 500e-9 5e-9 1e-6
 lassign [run_script $folder 500e-9] status output
-expect "96 points fail" [expr {$status != 0 && [string match "*FAILED*100 needed*" $output]}] $output
+expect "97 points at a 5 ns pitch fail" [expr {$status != 0 && [string match "*FAILED*100 needed*" $output]}] $output
 lassign [run_script $folder 0.0] status output
 listed_miss "no level before the step fails" [expr {$status != 0 && [string match "*FAILED*no level before*" $output]}] \
     $output "the sample at 0 s is the level at a step at 0 s"

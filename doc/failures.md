@@ -110,7 +110,7 @@ The held outputs of the extracted sign-off run, refitted with the new script, re
 | tt | 1 | 8.3 | 7.8 | 5.3 | 10.5 | 2.17 |
 | ss_hot | 1 | 23.8 | 9.5 | 7.5 | 14.7 | 2.23 |
 
-At x4 the slow part at ff_hot is above the 20 uV of slow_part. At x8 no slow exponential is distinct from the main pole, and the second exponential follows the tail's bend. At x1 at ss_hot the slow part rises and falls within 60 ns, which one exponential follows to 0.79 uV rms from 60 ns on.
+At x4 the slow part at ff_hot is above the 20 uV of slow_part. At x8 no slow exponential is distinct from the main pole, and the second exponential follows the tail's bend. At x1 at ss_hot the slow part rises and falls within 60 ns, which one exponential follows to 0.79 uV rms from 60 ns on. In a settle run at tt (`signoff sim signoff/readout.toml settle --corner tt`) the x8 slow part is decided absent, because two exponentials fit only 1.09 times better than one, and the 30 mismatch samples at x4 read 4.6 to 18.8 uV.
 
 **Ports of the routed sequencer.** The flow's new port check first failed because the routed block also lists VDD and VSS. Ports are filtered by signal type.
 
