@@ -188,7 +188,7 @@ proc mode_figures {runs bench gain name} {
     global corners
     set found {}
     foreach corner $corners {
-        set folder [file join $runs readout-extracted spec $bench [expr {$gain == 4 ? $corner : "${corner}_gain_$gain.0"}]]
+        set folder [file join $runs readout-extracted spec $bench [expr {$gain == 4 ? $corner : "${corner}_gain_$gain"}]]
         set log [file join $folder [expr {[file exists [file join $folder run.log]] ? "run.log" : "command.log"}]]
         if {![regexp -line "^$name = (\\S+)\$" [slurp $log] -> value] || ![string is double -strict $value]} {
             error "datasheet: no $name in $log"
@@ -270,7 +270,7 @@ foreach cell {ota cds_caps} {
 # the sequencer's flow, as its bench printed it
 set flow_log [slurp [file join $runs readout-extracted spec flow tt command.log]]
 if {![regexp -line {^flow: slack \(ns\) (.*), worst at (.*)$} $flow_log -> slacks worst_at]
-        || ![regexp -line {^flow: drc (\d+), antennas (\d+), unrouted nets (\d+)$} $flow_log -> drc antennas unrouted]} {
+        || ![regexp -line {^flow: (?:\d+ ports, )?drc (\d+), antennas (\d+), unrouted nets (\d+)$} $flow_log -> drc antennas unrouted]} {
     error "datasheet: no flow figures in the extracted run"
 }
 set flow_text "The sequencer goes through the stock OpenROAD flow on ihp-sg13g2 at 50 MHz (flow bench of the extracted sign-off run). The routed block has $drc DRC errors from the detailed router, $antennas antenna violations and $unrouted unrouted nets. With a 5% derate, the slack is $slacks ns, one corner at a time with its own Liberty, and the worst is at $worst_at."

@@ -114,7 +114,7 @@ proc plots::modes {run folder} {
     set step 500e-9
     set curves {}
     foreach gain {1 2 4 8} {
-        set name [expr {$gain == 4 ? "tt" : "tt_gain_$gain.0"}]
+        set name [expr {$gain == 4 ? "tt" : "tt_gain_$gain"}]
         set path [file join $run spec settle $name held.txt]
         set rows {}
         foreach line [lines_of $path] {
