@@ -10,9 +10,9 @@ xmp0 vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.98p ad=0.98p ps=6.06u pd
 xmn7 vbpl vbn vss vss sg13_lv_nmos w=2u l=2u ng=2 as=0.53p ad=0.53p ps=4.06u pd=4.06u ; two units, 5 ua
 xmp6 vbpl vbpl vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=3.46p ad=3.46p ps=18.12u pd=18.12u ; 4 um fingers at 1.25 ua, the length of m4
 
-* short nmos reference for the n booster fold
+* nmos reference for the n booster fold
 xmp7 vbns vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.98p ad=0.98p ps=6.06u pd=6.06u ; 2.5 ua
-xmn8 vbns vbns vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one fold finger at its current
+xmn8 vbns vbns vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one fold finger at its current
 
 * nmos cascode gate
 xmp1 vbnc vbp vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit finger, 1.25 ua
@@ -29,7 +29,7 @@ xmn5 vrefx gx vss vss sg13_lv_nmos w=0.3u l=3.75u as=0.1p ad=0.1p ps=1.28u pd=1.
 
 * vrefy from a pmos self-cascode, follows vdd
 xmn6 gy vbn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half a unit finger, 1.25 ua
-xmp4 vrefy gy vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.2p ad=0.2p ps=1.88u pd=1.88u ; long top device sets about 0.17 v below vdd
+xmp4 vrefy gy vdd vdd sg13_lv_pmos w=0.6u l=1.2u as=0.2p ad=0.2p ps=1.88u pd=1.88u ; long top device sets about 0.19 v below vdd, which centres y between m3 and m4 at ss_hot
 xmp5 gy gy vrefy vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.98p ad=0.98p ps=6.06u pd=6.06u ; wide bottom device
 
 * 1 uA into the column sink bias on vpix

@@ -22,12 +22,14 @@ xsnt2 bn_tailsink vbn vss vss sg13_lv_nmos w=1.05u l=2u as=0.357p ad=0.357p ps=2
 xdnl bn_loadbias bn_loadbias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one vbpl finger
 xsnl1 bn_loadbias vbn bn_loadsink vss sg13_lv_nmos w=1.05u l=2u as=0.357p ad=0.357p ps=2.78u pd=2.78u ; as xsnt1
 xsnl2 bn_loadsink vbn vss vss sg13_lv_nmos w=1.05u l=2u as=0.357p ad=0.357p ps=2.78u pd=2.78u
-xdpf bp_foldbias bp_foldbias vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one vbp finger
-xspf1 bp_foldbias vbn bp_foldsink vss sg13_lv_nmos w=1.05u l=2u as=0.357p ad=0.357p ps=2.78u pd=2.78u ; as xsnt1
-xspf2 bp_foldsink vbn vss vss sg13_lv_nmos w=1.05u l=2u as=0.357p ad=0.357p ps=2.78u pd=2.78u
 xdpt1 bp_tailbias bp_tailbias bp_taildiode vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half a vbn unit
 xdpt2 bp_taildiode bp_tailbias vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * from vbp, since a vbpl feed carries m4's own kick into this booster
 xspt bp_tailbias vbp vdd vdd sg13_lv_pmos w=1.75u l=0.5u as=0.595p ad=0.595p ps=4.18u pd=4.18u ; 1.75 um takes off the 14% that a vbp finger gains at its 0.8 v drop
+* the fold diode is fed from the tail diode, so that fold, tail and load currents carry one
+* mirror error, which cancels in the booster's offset and so in the split of y between m3 and m4
+xdpf bp_foldbias bp_foldbias vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one vbp finger
+xspf1 bp_foldbias bp_tailbias bp_foldsink vss sg13_lv_nmos w=1.05u l=2u as=0.357p ad=0.357p ps=2.78u pd=2.78u ; as xsnt1
+xspf2 bp_foldsink bp_tailbias vss vss sg13_lv_nmos w=1.05u l=2u as=0.357p ad=0.357p ps=2.78u pd=2.78u
 
 .ends

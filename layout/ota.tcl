@@ -32,7 +32,7 @@ device m4    pmos 88 1    22 y       vbpl  vdd     vdd ;# 22 vbpl unit fingers f
 device bn.mt pmos 36 0.5  18 bn_tail bn_tailbias vdd vdd ;# 18 tail fingers, 22.5 ua
 device bn.ma pmos 36 0.5  18 bn_fold x     bn_tail vdd ;# wide, so gm/id stays high
 device bn.mb pmos 36 0.5  18 vss     vrefx bn_tail vdd ;# matches bn.ma
-device bn.mf nmos 16 1    8  bn_fold vbns  vss     vss ;# eight vbns unit fingers
+device bn.mf nmos 16 2    8  bn_fold vbns  vss     vss ;# eight vbns unit fingers, 2 um for gain
 device bn.mc nmos 8  0.3  4  gn      vbnc  bn_fold vss ;# short, fold node above 1.5 times p_x
 device bn.ml pmos 24 1    6  gn      bn_loadbias vdd vdd ;# single source, reaches the m2 gate at 1.14 v
 
@@ -51,8 +51,8 @@ device dnl   pmos 4    1   1 bn_loadbias bn_loadbias vdd     vdd ;# one vbpl fin
 device snl1  nmos 1.05 2   1 bn_loadbias vbn  bn_loadsink  vss
 device snl2  nmos 1.05 2   1 bn_loadsink vbn  vss          vss
 device dpf   pmos 2    0.5 1 bp_foldbias bp_foldbias vdd     vdd ;# one vbp finger
-device spf1  nmos 1.05 2   1 bp_foldbias vbn  bp_foldsink  vss
-device spf2  nmos 1.05 2   1 bp_foldsink vbn  vss          vss
+device spf1  nmos 1.05 2   1 bp_foldbias bp_tailbias bp_foldsink vss ;# from the tail diode, one mirror error for the whole booster
+device spf2  nmos 1.05 2   1 bp_foldsink bp_tailbias vss        vss
 device dpt1  nmos 1    2   1 bp_tailbias bp_tailbias bp_taildiode vss ;# half a tail finger
 device dpt2  nmos 1    2   1 bp_taildiode bp_tailbias vss     vss
 device spt   pmos 1.75 0.5 1 bp_tailbias vbp  vdd          vdd ;# 1.75 um for the drain-induced current at its 0.8 v drop

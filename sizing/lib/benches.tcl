@@ -13,9 +13,9 @@ namespace eval bench {
         vbnc  {kind diode type n w 0.3u l 5u ng 1 current 1.25u}
         vbpc  {kind diode type p w 0.3u l 2u ng 1 current 1.25u}
         vrefx {kind selfcascode type n w 3u l 0.13u ng 1 wlow 0.3u llow 3.75u current 1.25u}
-        vrefy {kind selfcascode type p w 4u l 0.13u ng 2 wlow 0.6u llow 1u current 1.25u}
+        vrefy {kind selfcascode type p w 4u l 0.13u ng 2 wlow 0.6u llow 1.2u current 1.25u}
         vbpl  {kind diode type p w 8u l 1u ng 2 current 2.5u}
-        vbns  {kind diode type n w 2u l 1u ng 1 current 2.5u}
+        vbns  {kind diode type n w 2u l 2u ng 1 current 2.5u}
     }
 
     variable devices {
