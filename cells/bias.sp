@@ -12,7 +12,7 @@ xmp6 vbpl vbpl vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=3.46p ad=3.46p ps=18.12u 
 
 * nmos reference for the n booster fold
 xmp7 vbns vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.98p ad=0.98p ps=6.06u pd=6.06u ; 2.5 ua
-xmn8 vbns vbns vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one fold finger at its current
+xmn8 vbns vbns vss vss sg13_lv_nmos w=2u l=1.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one fold finger at its current
 
 * nmos cascode gate
 xmp1 vbnc vbp vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit finger, 1.25 ua
@@ -23,12 +23,9 @@ xmn3 vbpc vbn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.6
 xmp2 vbpc vbpc vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; narrow, for a vsg over two saturation voltages
 
 * vrefx from a self-cascode, tracks the saturation voltage of m1
-* the output step kicks vrefx through the n booster's input pair. The self-cascode's output
-* conductance is about its current over vrefx whatever its sizes, so it runs at 2.5 ua to recover
-* within the settling window.
-xmp3 gx vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 as=0.98p ad=0.98p ps=6.06u pd=6.06u ; two unit fingers, 2.5 ua
-xmn4 gx gx vrefx vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.59p ad=1.59p ps=10.06u pd=10.06u ; wide top device
-xmn5 vrefx gx vss vss sg13_lv_nmos w=0.6u l=3.75u ng=2 as=0.16p ad=0.16p ps=1.96u pd=1.96u ; long bottom device sets about 0.19 v
+xmp3 gx vbp vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one unit finger, 1.25 ua
+xmn4 gx gx vrefx vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; wide top device
+xmn5 vrefx gx vss vss sg13_lv_nmos w=0.3u l=3.75u as=0.1p ad=0.1p ps=1.28u pd=1.28u ; long bottom device sets about 0.19 v
 
 * vrefy from a pmos self-cascode, follows vdd
 xmn6 gy vbn vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half a unit finger, 1.25 ua

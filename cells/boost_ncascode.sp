@@ -1,11 +1,11 @@
-.subckt boost_ncascode inp inn out vdd vss vbp vbpl vbns vbc win=36u lin=0.5u nin=18 wtail=36u ltail=0.5u ntail=18 wfold=16u lfold=2u nfold=8 wcas=8u lcas=0.3u ncas=4 wload=24u lload=1u nload=6
+.subckt boost_ncascode inp inn out vdd vss vbp vbpl vbns vbc win=36u lin=0.5u nin=18 wtail=36u ltail=0.5u ntail=18 wfold=16u lfold=1.5u nfold=8 wcas=8u lcas=0.3u ncas=4 wload=24u lload=1u nload=6
 * 18 vbp unit fingers, 22.5 ua, sets the unity-gain frequency at 0.31 to 0.32 of p_x over the corners
 xmt tail vbp vdd vdd sg13_lv_pmos w={wtail} l={ltail} ng={ntail} as={wtail/ntail*(0.34u+(ntail-1)*0.19u)} ad={wtail/ntail*(0.34u+(ntail-1)*0.19u)} ps={wtail/ntail*(ntail+1)+0.68u+(ntail-1)*0.38u} pd={wtail/ntail*(ntail+1)+0.68u+(ntail-1)*0.38u}
 * wide, so gm/id stays high and the gate loads x
 xma fold inn tail vdd sg13_lv_pmos w={win} l={lin} ng={nin} as={win/nin*(0.34u+(nin-1)*0.19u)} ad={win/nin*(0.34u+(nin-1)*0.19u)} ps={win/nin*(nin+1)+0.68u+(nin-1)*0.38u} pd={win/nin*(nin+1)+0.68u+(nin-1)*0.38u}
 * matches xma
 xmb vss inp tail vdd sg13_lv_pmos w={win} l={lin} ng={nin} as={win/nin*(0.34u+(nin-1)*0.19u)} ad={win/nin*(0.34u+(nin-1)*0.19u)} ps={win/nin*(nin+1)+0.68u+(nin-1)*0.38u} pd={win/nin*(nin+1)+0.68u+(nin-1)*0.38u}
-* eight vbns unit fingers, half the tail and the cascode branch, 2 um for the booster gain
+* eight vbns unit fingers, half the tail and the cascode branch, 1.5 um for the booster gain
 xmf fold vbns vss vss sg13_lv_nmos w={wfold} l={lfold} ng={nfold} as={wfold/nfold*(0.34u+(nfold-1)*0.19u)} ad={wfold/nfold*(0.34u+(nfold-1)*0.19u)} ps={wfold/nfold*(nfold+1)+0.68u+(nfold-1)*0.38u} pd={wfold/nfold*(nfold+1)+0.68u+(nfold-1)*0.38u}
 * 7.5 ua and a short channel keep the fold node above 1.5 times p_x
 xmc out vbc fold vss sg13_lv_nmos w={wcas} l={lcas} ng={ncas} as={wcas/ncas*(0.34u+(ncas-1)*0.19u)} ad={wcas/ncas*(0.34u+(ncas-1)*0.19u)} ps={wcas/ncas*(ncas+1)+0.68u+(ncas-1)*0.38u} pd={wcas/ncas*(ncas+1)+0.68u+(ncas-1)*0.38u}

@@ -211,7 +211,8 @@ Second round of the design review
      - serious
      - Fold sinks of 1 um and 0.5 um with short fold cascodes; the fold-node pole is a constraint of
        the sizing step, and the window is checked at ff_hot and ss_cold inside each trial. The NMOS
-       side's fold sink is 2 um since the gain repair, which cost its loop about 1 degree.
+       side's fold sink is 1.5 um since the gain repair, which cost its loop 0.6 degrees at ss_cold
+       on the extracted OTA and 2.1 on the schematic view.
      - The sizing record (fold poles 1.62 to 2.23 times the node pole), pm_boost_ncascode (64.3 to
        71.7) and pm_boost_pcascode (57.4 to 59.6) on the extracted cells at the four corners, and
        56.1 at the fast cold crossing in the crossing record.

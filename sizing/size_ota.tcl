@@ -278,7 +278,7 @@ proc step_booster {side grid} {
 }
 
 # n booster: vbp tail fingers of 2 um at 1.25 uA, vbns fold fingers of 2 um by
-# 2 um at 2.5 uA, vbpl load fingers of 4 um by 1 um at 1.25 uA; the fold
+# 1.5 um at 2.5 uA, vbpl load fingers of 4 um by 1 um at 1.25 uA; the fold
 # carries half the tail and the cascode branch.
 set ngrid {}
 foreach {win nin} {24u 12 32u 16 36u 18 40u 20} {

@@ -12,10 +12,10 @@ namespace eval bench {
         vbn   {kind diode type n w 2u l 2u ng 2 current 5u}
         vbnc  {kind diode type n w 0.3u l 5u ng 1 current 1.25u}
         vbpc  {kind diode type p w 0.3u l 2u ng 1 current 1.25u}
-        vrefx {kind selfcascode type n w 6u l 0.13u ng 2 wlow 0.6u llow 3.75u nglow 2 current 2.5u}
+        vrefx {kind selfcascode type n w 3u l 0.13u ng 1 wlow 0.3u llow 3.75u current 1.25u}
         vrefy {kind selfcascode type p w 4u l 0.13u ng 2 wlow 0.6u llow 1.2u current 1.25u}
         vbpl  {kind diode type p w 8u l 1u ng 2 current 2.5u}
-        vbns  {kind diode type n w 2u l 2u ng 1 current 2.5u}
+        vbns  {kind diode type n w 2u l 1.5u ng 1 current 2.5u}
     }
 
     variable devices {
@@ -47,8 +47,7 @@ proc bench::bias_lines {} {
                 lappend lines [netlist::device xb_$net $net $net $rail $rail $type $w $l $ng]
             } else {
                 lappend lines [netlist::device xb_$net ${net}_g ${net}_g $net $rail $type $w $l $ng]
-                set fingers [expr {[dict exists $spec nglow] ? [dict get $spec nglow] : 1}]
-                lappend lines [netlist::device xb_${net}_low $net ${net}_g $rail $rail $type $wlow $llow $fingers]
+                lappend lines [netlist::device xb_${net}_low $net ${net}_g $rail $rail $type $wlow $llow 1]
             }
         }
     }
@@ -66,8 +65,7 @@ proc bench::bias_report {} {
             if {$kind eq "diode"} {
                 lappend out "$net: diode-connected $model w=$w l=$l ng=$ng at $current"
             } else {
-                set fingers [expr {[dict exists $spec nglow] ? " ng=[dict get $spec nglow]" : ""}]
-                lappend out "$net: self-cascode at $current, diode-connected $model w=$w l=$l ng=$ng over $model w=$wlow l=$llow$fingers on the same gate, $net between them"
+                lappend out "$net: self-cascode at $current, diode-connected $model w=$w l=$l over $model w=$wlow l=$llow on the same gate, $net between them"
             }
         }
     }

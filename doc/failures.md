@@ -41,23 +41,24 @@ Each entry is a failure met while the channel was built, with its cause and the 
 **Gain under mismatch at ss_hot.** The 30 mismatch samples at ss_hot read 78.59 dB at worst against 80 dB, with 80.51 dB on the nominal devices (`signoff sim signoff/readout.toml ota_dc --corner ss_hot` on the extracted OTA). A low sample lost gain over the whole output range and not only at its ends, and the NMOS side set the output resistance (27 to 44 MOhm against 56 to 228 MOhm on the PMOS side at the nominal point). The booster offsets moved x by -39 to +16 mV from vrefx and y by 4 to 50 mV above vrefy in the samples (13 and 11 mV rms). Where its pair was pulled off balance the NMOS-cascode booster lost up to 18% of its gain, and where y rose the output resistance of M4 halved. Both offsets come mostly from the mirror chains of the boosters' fold, tail and load currents, whose errors are divided by the small gm of the input pairs. Three attempts are recorded, in copies of the bench's decks with the OTA's references shifted or its devices edited (not kept) and then in the bench on the changed cells:
 
 - The x and y references. Shifting x at the OTA by -30 to +10 mV moved the lowest gain at ss_hot by at most 0.2 dB (80.35 to 80.55 dB), because M2 leaves triode gradually and M1's output resistance falls as x drops. M1 and M2 saturation voltages rise together with temperature, so the x that balances their margins at out 0.4 V is nearly flat near 0.2 V at every corner, and the x reference is not what holds the gain row at ss_hot. Lowering y by 20 mV gave 0.26 dB. The x reference is left as it was, and vrefy is 17 mV lower (xmp4 1.2 um long), which leaves M3 12 mV and M4 20 mV out of triode at ss_hot and out 0.8 V.
-- The NMOS-cascode booster's gain. A 2 um fold sink on a 2 um vbns diode raised the booster's gain at ss_hot from 70 to 89 and the lowest gain from 80.51 to 81.74 dB. A 2 um load as well raised them to 106 and 82.46 dB, but took the booster loop margin at ss_cold from 64.2 to 59.6 degrees and left a 20 ns tail of +20 uV at 60 ns at x1 (stab bench at ss_cold, settle bench at tt), so the load stays at 1 um. With both lengths and the lower vrefy the samples read 80.31 dB at worst (82.97 dB nominal), in a sample with y 61 mV above vrefy.
-- One mirror error for each booster. The PMOS-cascode booster's fold diode is now fed from its tail diode in place of vbn, so fold, tail and load currents carry the same mirror error, and it cancels in the offset (twice the fold current less twice the load current less the tail current). The spread of y about vrefy fell from 13.5 to 7.6 mV rms, and the lowest sample rose to 82.33 dB. The NMOS-cascode booster can't take the same step without leaving the OTA's vbn or vbp port unused, and its x spread stays at 10.5 mV rms.
+- The NMOS-cascode booster's gain. A 2 um fold sink on a 2 um vbns diode raised the booster's gain at ss_hot from 70 to 89 and the lowest gain from 80.51 to 81.74 dB, and a 2 um load as well raised them to 106 and 82.46 dB. The booster loop pays for the longer devices. On the schematic view at ss_cold pm_boost_ncascode read 58.9 degrees before and 55.3 with the 2 um fold sink (stab bench), and the 2 um load took 5 degrees more on the extracted OTA and left a 20 ns tail of +20 uV at 60 ns at x1 (settle bench at tt). The fold sink and its diode are 1.5 um (56.8 degrees there), and the load stays at 1 um.
+- One mirror error for each booster. The PMOS-cascode booster's fold diode is now fed from its tail diode in place of vbn, so fold, tail and load currents carry the same mirror error, and it cancels in the offset (twice the fold current less twice the load current less the tail current). The spread of y about vrefy fell from 13.5 to 7.6 mV rms, and with the 2 um fold sink and load the lowest sample rose from 80.31 to 82.33 dB. The NMOS-cascode booster can't take the same step without leaving the OTA's vbn or vbp port unused, and its x spread stays at 10.5 mV rms.
 
-With the 2 um fold sink, the lower vrefy, the shared mirror error and the faster vrefx below, the bench reads the figures below (extracted OTA, 30 samples at ss_hot, and the nominal devices elsewhere).
+With the 1.5 um fold sink, the lower vrefy and the shared mirror error, the benches read the figures below (extracted OTA, 30 samples at ss_hot, and the nominal devices elsewhere).
 
 | Figure | Before | After |
 |---|---|---|
-| ota_gain at ss_hot, nominal | 80.51 dB | 82.23 dB |
-| ota_gain_mismatch_ss_hot, lowest of 30 | 78.59 dB | 81.05 dB |
-| ota_gain at ss_cold, tt, ff_hot | 85.44, 84.31, 81.39 dB | 86.98, 86.04, 83.75 dB |
-| pm_boost_ncascode at ss_cold, tt, ss_hot, ff_hot | 65.5, 69.0, 71.6, 72.9 degrees | 60.2, 62.9, 65.3, 65.5 degrees |
-| err60 at x4, ss_hot, tt, ss_cold, ff_hot | 87.3, 43.5, 23.9, 83.7 uV | 74.6, 29.6, 16.0, 70.4 uV |
-| channel power at tt, x4 and x1 | 175.16, 176.18 uW | 176.95, 177.99 uW |
+| ota_gain at ss_hot, nominal | 80.51 dB | 81.79 dB |
+| ota_gain_mismatch_ss_hot, lowest of 30 | 78.59 dB | 81.01 dB |
+| ota_gain at ss_cold, tt, ff_hot | 85.44, 84.31, 81.39 dB | 86.73, 85.39, 82.85 dB |
+| pm_boost_ncascode at ss_hot, tt, ss_cold, ff_hot, extracted | 71.6, 69.0, 65.5, 72.9 degrees | 70.1, 67.9, 64.9, 70.9 degrees |
+| pm_boost_ncascode, the same on the schematic view | 66.0, 63.1, 58.9, 67.5 degrees | 63.0, 60.4, 56.8, 63.7 degrees |
+| pm_boost_pcascode at ss_hot, tt, ss_cold, ff_hot, extracted | 63.1, 60.7, 61.2, 61.0 degrees | 63.5, 61.8, 61.6, 62.4 degrees |
+| err60 at x4, ss_hot, tt, ss_cold, ff_hot | 87.3, 43.5, 23.9, 83.7 uV | 85.8, 40.5, 22.3, 84.6 uV |
+| channel power at tt, x4 and x1 | 175.16, 176.18 uW | 175.26, 176.30 uW |
+The sizing bench follows the new cells (vbns at 1.5 um, vrefy 1.2 um long), but `make sizing` was not run again, so its record still shows the previous cells.
 
-The sizing bench follows the new cells (vbns at 2 um, vrefx at 2.5 uA, vrefy 1.2 um long), but `make sizing` was not run again, so its record still shows the previous cells.
-
-**Kick on vrefx.** The output step kicks vrefx through the gate capacitance of the NMOS-cascode booster's input pair, by 2.5 mV at ss_hot, and vrefx read +37.7 uV 60 ns after the step (settle bench at ss_hot). Holding vrefx on 1 uF in a copy of the settle deck cut err60 from 86.8 to 76.9 uV at ss_hot and from 35.6 to 26.0 uV at tt. The self-cascode's bottom device is in triode and its gate follows vrefx, so its output conductance is about its current over vrefx whatever the sizes, and at 1.25 uA it recovered in about 15 ns against the 150 fF of gate. A capacitor alone would shrink the kick and stretch its recovery by the same factor. The self-cascode now runs at 2.5 uA on two fingers of each device, and vrefx reads +12.5 uV at 60 ns at ss_hot, where err60 falls from 84.7 to 74.6 uV (29.6 against 40.8 uV at tt). The faster vrefx also tightens the NMOS-cascode booster's loop, whose margin at ss_cold falls from 64.2 to 60.2 degrees. The channel draws 176.95 uW at tt against 175.16 uW before all three changes (channel bench), 1.5 uW of it in the self-cascode.
+**Kick on vrefx.** The output step kicks vrefx through the gate capacitance of the NMOS-cascode booster's input pair, by 2.5 mV at ss_hot, and vrefx read +37.7 uV 60 ns after the step (settle bench at ss_hot). Holding vrefx on 1 uF in a copy of the settle deck cut err60 from 86.8 to 76.9 uV at ss_hot and from 35.6 to 26.0 uV at tt. The self-cascode's bottom device is in triode and its gate follows vrefx, so its output conductance is about its current over vrefx whatever the sizes, and at 1.25 uA it recovers in about 15 ns against the 150 fF of gate. A capacitor alone would shrink the kick and stretch its recovery by the same factor. At 2.5 uA, on two fingers of each device, vrefx read +12.5 uV at 60 ns at ss_hot, err60 fell from 84.7 to 74.6 uV there and from 40.8 to 29.6 uV at tt, and the slow part at x1 fell under 7 uV at every corner, for 1.5 uW. The lower impedance of vrefx also tightens the NMOS-cascode booster's loop, whose margin on the schematic view at ss_cold fell by 3.3 degrees (55.7 with a 1 um fold sink, 51.9 with a 2 um one). Since the gain repair needs that margin, the self-cascode stays at 1.25 uA and the kick remains.
 
 **Bias tree power (design review R13).** The first cut's bias tree drew 21 uA and its boosters 30.6 uW (the first cut's sign-off run and sizing record, as the review of the first cut reports), so two boosters in the window would have taken the channel to 160 to 178 uW. The bias branches are now at a quarter of the 5 uA reference (1.25 to 2.5 uA each), and the booster currents are outputs of the sizing step (30.6 and 24.1 uA at tt). The channel draws 164.5 uW at tt in the channel bench.
 
@@ -115,19 +116,23 @@ The sizing bench follows the new cells (vbns at 2 um, vrefx at 2.5 uA, vrefy 1.2
 
 **Auto-zero margin and GBW in the sizing record.** The sizing record's auto-zero loop now runs through the cds cell's hv az gate with its capacitors and the column, as the stab bench has it, and reads 53.8 to 60.2 degrees at the four corners against the stab bench's 52.4 to 59.8 on the extracted cells. The 75 degrees of the reference procedure is not reached within M1's gate current: the first cut's narrowest M1 with gm/Id of 17.5 read 45.5 degrees through a 20 kOhm switch, the step 2 grid of ten M1 sizes through the real switch reads 48.5 to 64.0 degrees, and every size above 54 degrees either draws 5.2 pA at ff_hot (0.4 um long, where a 24 um M1 already failed settle_tail, above) or holds the gain at ss_hot under 81 dB (6 and 8 um at 0.25 um). GBW is 197.1 MHz at tt within the 22 vbpl fingers of M4; the step 3 grid over 18 to 24 fingers reaches 200 MHz only beyond the main branch's budget, and the first cut read 192 MHz.
 
-**Slow-part fit at x4 and ss_hot.** After the gain repair and the faster vrefx, slow_part reads 430.9 uV at ss_hot with a 2.7 ns time constant, against 60.7 uV and 9.1 ns before, while the held output lies closer to its final value at every time from 60 ns on. What remains after 70 ns is now the main loop's own settling, and the fit, whose time constant may fall to 1 ns, takes it for the slow part and extrapolates it back to 60 ns. The row stays unmet at ss_hot, as it was before at ss_hot, tt and ff_hot. The figures come from the settle bench on the extracted cells, before and after the change.
+**Slow-part fit after the gain repair.** The held output after the gain repair lies within 1 uV of where it lay before, or closer to its final value, at every time from 60 ns on, at each corner and mode that was run (settle bench on the extracted cells, before and after). The slow_part figure still moved by a factor of 3 to 4 in some cases, and at ss_cold (x4) and at tt (x1) it now reads above its 20 uV row, where it read below it before. What remains after 70 ns is a few microvolts of the main loop's own settling, and the fit, whose time constant may fall to 1 ns, finds a 2 to 3 ns exponential in it and extrapolates it back to 60 ns. The x4 row was unmet before at ss_hot, tt and ff_hot, and the x1 row at ss_hot.
 
-| Held output less its final value at ss_hot, x4 | 60 ns | 70 ns | 80 ns | 100 ns | 150 ns |
+| Held output less its final value | 60 ns | 70 ns | 80 ns | 100 ns | 150 ns |
 |---|---|---|---|---|---|
-| before | -87.3 uV | -24.3 uV | -10.1 uV | -4.5 uV | -3.4 uV |
-| after | -74.6 uV | -12.6 uV | -3.1 uV | -3.0 uV | -3.6 uV |
+| x4, ss_cold, before | -23.8 uV | -8.8 uV | -6.0 uV | -5.2 uV | -4.9 uV |
+| x4, ss_cold, after | -22.3 uV | -7.5 uV | -5.3 uV | -5.1 uV | -4.9 uV |
+| x1, tt, before | -10.3 uV | -5.2 uV | -3.6 uV | -2.9 uV | -2.7 uV |
+| x1, tt, after | -7.6 uV | -3.8 uV | -2.9 uV | -2.8 uV | -2.7 uV |
+| x4, ss_hot, before | -87.3 uV | -24.3 uV | -10.1 uV | -4.5 uV | -3.4 uV |
+| x4, ss_hot, after | -85.8 uV | -22.7 uV | -8.7 uV | -4.0 uV | -3.6 uV |
 
-| slow_uv in uV | ss_hot | tt | ss_cold | ff_hot |
+| slow_uv in uV (time constant in ns) | ss_hot | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| x4 before | 60.7 | 26.0 | 15.1 | 40.9 |
-| x4 after | 430.9 | 1.9 | 1.3 | 1.5 |
-| x1 before | 23.8 | 8.3 | 4.3 | 16.7 |
-| x1 after | 6.7 | 3.8 | 3.0 | 4.9 |
+| x4 before | 60.7 (9.1) | 26.0 (8.0) | 15.1 (6.8) | 40.9 (10.0) |
+| x4 after | 76.0 (7.2) | 46.2 (4.8) | 52.3 (3.3) | 53.4 (7.0) |
+| x1 before | 23.8 (9.5) | 8.3 (7.8) | 4.3 (7.5) | 16.7 (9.0) |
+| x1 after | 24.0 (7.5) | 30.5 (3.0) | 0.2 (30.4) | 19.4 (5.9) |
 
 **Noise.** In the extracted sign-off run the estimate reads 380 to 445 uV against the stretch limit of 350 uV. Most of it is the noise that the release samples on the summing node in unity feedback (345 to 400 uV), which includes the OTA's wideband noise and not only kT/C. The first cut's sign-off run read 307 to 389 uV; what raised it has not been traced.
 
