@@ -44,7 +44,7 @@ Each entry is a failure met while the channel was built, with its cause and the 
 - The NMOS-cascode booster's gain. A 2 um fold sink on a 2 um vbns diode raised the booster's gain at ss_hot from 70 to 89 and the lowest gain from 80.51 to 81.74 dB, and a 2 um load as well raised them to 106 and 82.46 dB. The booster loop pays for the longer devices. On the schematic view at ss_cold pm_boost_ncascode read 58.9 degrees before and 55.3 with the 2 um fold sink (stab bench), and the 2 um load took 5 degrees more on the extracted OTA and left a 20 ns tail of +20 uV at 60 ns at x1 (settle bench at tt). The fold sink and its diode are 1.5 um (56.8 degrees there), and the load stays at 1 um.
 - One mirror error for each booster. The PMOS-cascode booster's fold diode is now fed from its tail diode in place of vbn, so fold, tail and load currents carry the same mirror error, and it cancels in the offset (twice the fold current less twice the load current less the tail current). The spread of y about vrefy fell from 13.5 to 7.6 mV rms, and with the 2 um fold sink and load the lowest sample rose from 80.31 to 82.33 dB. The NMOS-cascode booster can't take the same step without leaving the OTA's vbn or vbp port unused, and its x spread stays at 10.5 mV rms.
 
-With the 1.5 um fold sink, the lower vrefy and the shared mirror error, the benches read the figures below (extracted OTA, 30 samples at ss_hot, and the nominal devices elsewhere).
+With the 1.5 um fold sink, the lower vrefy and the shared mirror error, `signoff sim` runs of ota_dc, stab, settle and channel read the figures below (extracted cells, 30 samples at ss_hot, and the nominal devices elsewhere).
 
 | Figure | Before | After |
 |---|---|---|
@@ -56,6 +56,7 @@ With the 1.5 um fold sink, the lower vrefy and the shared mirror error, the benc
 | pm_boost_pcascode at ss_hot, tt, ss_cold, ff_hot, extracted | 63.1, 60.7, 61.2, 61.0 degrees | 63.5, 61.8, 61.6, 62.4 degrees |
 | err60 at x4, ss_hot, tt, ss_cold, ff_hot | 87.3, 43.5, 23.9, 83.7 uV | 85.8, 40.5, 22.3, 84.6 uV |
 | channel power at tt, x4 and x1 | 175.16, 176.18 uW | 175.26, 176.30 uW |
+
 The sizing bench follows the new cells (vbns at 1.5 um, vrefy 1.2 um long), but `make sizing` was not run again, so its record still shows the previous cells.
 
 **Kick on vrefx.** The output step kicks vrefx through the gate capacitance of the NMOS-cascode booster's input pair, by 2.5 mV at ss_hot, and vrefx read +37.7 uV 60 ns after the step (settle bench at ss_hot). Holding vrefx on 1 uF in a copy of the settle deck cut err60 from 86.8 to 76.9 uV at ss_hot and from 35.6 to 26.0 uV at tt. The self-cascode's bottom device is in triode and its gate follows vrefx, so its output conductance is about its current over vrefx whatever the sizes, and at 1.25 uA it recovers in about 15 ns against the 150 fF of gate. A capacitor alone would shrink the kick and stretch its recovery by the same factor. At 2.5 uA, on two fingers of each device, vrefx read +12.5 uV at 60 ns at ss_hot, err60 fell from 84.7 to 74.6 uV there and from 40.8 to 29.6 uV at tt, and the slow part at x1 fell under 7 uV at every corner, for 1.5 uW. The lower impedance of vrefx also tightens the NMOS-cascode booster's loop, whose margin on the schematic view at ss_cold fell by 3.3 degrees (55.7 with a 1 um fold sink, 51.9 with a 2 um one). Since the gain repair needs that margin, the self-cascode stays at 1.25 uA and the kick remains.
