@@ -54,12 +54,13 @@ With the 1.5 um fold sink, the lower vrefy and the shared mirror error, `signoff
 | pm_boost_ncascode at ss_hot, tt, ss_cold, ff_hot, extracted | 71.6, 69.0, 65.5, 72.9 degrees | 70.1, 67.9, 64.9, 70.9 degrees |
 | pm_boost_ncascode, the same on the schematic view | 66.0, 63.1, 58.9, 67.5 degrees | 63.0, 60.4, 56.8, 63.7 degrees |
 | pm_boost_pcascode at ss_hot, tt, ss_cold, ff_hot, extracted | 63.1, 60.7, 61.2, 61.0 degrees | 63.5, 61.8, 61.6, 62.4 degrees |
-| err60 at x4, ss_hot, tt, ss_cold, ff_hot | 87.3, 43.5, 23.9, 83.7 uV | 85.8, 40.5, 22.3, 84.6 uV |
+| err60 at x4, ss_hot, tt, ss_cold, ff_hot | 85.4, 42.4, 23.9, 83.7 uV | 84.3, 39.4, 22.0, 80.8 uV |
+| slow_part at x4, ss_hot, tt, ss_cold, ff_hot | 21.3, 8.6, 1.9, 23.0 uV | 0, 1.1, 1.9, 0 uV |
 | channel power at tt, x4 and x1 | 175.16, 176.18 uW | 175.26, 176.30 uW |
 
 The sizing bench follows the new cells (vbns at 1.5 um, vrefy 1.2 um long), but `make sizing` was not run again, so its record still shows the previous cells.
 
-**Kick on vrefx.** The output step kicks vrefx through the gate capacitance of the NMOS-cascode booster's input pair, by 2.5 mV at ss_hot, and vrefx read +37.7 uV 60 ns after the step (settle bench at ss_hot). Holding vrefx on 1 uF in a copy of the settle deck cut err60 from 86.8 to 76.9 uV at ss_hot and from 35.6 to 26.0 uV at tt. The self-cascode's bottom device is in triode and its gate follows vrefx, so its output conductance is about its current over vrefx whatever the sizes, and at 1.25 uA it recovers in about 15 ns against the 150 fF of gate. A capacitor alone would shrink the kick and stretch its recovery by the same factor. At 2.5 uA, on two fingers of each device, vrefx read +12.5 uV at 60 ns at ss_hot, err60 fell from 84.7 to 74.6 uV there and from 40.8 to 29.6 uV at tt, and the slow part at x1 fell under 7 uV at every corner, for 1.5 uW. The lower impedance of vrefx also tightens the NMOS-cascode booster's loop, whose margin on the schematic view at ss_cold fell by 3.3 degrees (55.7 with a 1 um fold sink, 51.9 with a 2 um one). Since the gain repair needs that margin, the self-cascode stays at 1.25 uA and the kick remains.
+**Kick on vrefx.** The output step kicks vrefx through the gate capacitance of the NMOS-cascode booster's input pair, by 2.5 mV at ss_hot, and vrefx read +37.7 uV 60 ns after the step (settle bench at ss_hot). Holding vrefx on 1 uF in a copy of the settle deck cut err60 from 86.8 to 76.9 uV at ss_hot and from 35.6 to 26.0 uV at tt. The self-cascode's bottom device is in triode and its gate follows vrefx, so its output conductance is about its current over vrefx whatever the sizes, and at 1.25 uA it recovers in about 15 ns against the 150 fF of gate. A capacitor alone would shrink the kick and stretch its recovery by the same factor. At 2.5 uA, on two fingers of each device, vrefx read +12.5 uV at 60 ns at ss_hot and err60 fell from 84.7 to 74.6 uV there and from 40.8 to 29.6 uV at tt, for 1.5 uW. The lower impedance of vrefx also tightens the NMOS-cascode booster's loop, whose margin on the schematic view at ss_cold fell by 3.3 degrees (55.7 with a 1 um fold sink, 51.9 with a 2 um one). Since the gain repair needs that margin, the self-cascode stays at 1.25 uA and the kick remains.
 
 **Bias tree power (design review R13).** The first cut's bias tree drew 21 uA and its boosters 30.6 uW (the first cut's sign-off run and sizing record, as the review of the first cut reports), so two boosters in the window would have taken the channel to 160 to 178 uW. The bias branches are now at a quarter of the 5 uA reference (1.25 to 2.5 uA each), and the booster currents are outputs of the sizing step (30.6 and 24.1 uA at tt). The channel draws 164.5 uW at tt in the channel bench.
 
@@ -117,23 +118,19 @@ The sizing bench follows the new cells (vbns at 1.5 um, vrefy 1.2 um long), but 
 
 **Auto-zero margin and GBW in the sizing record.** The sizing record's auto-zero loop now runs through the cds cell's hv az gate with its capacitors and the column, as the stab bench has it, and reads 53.8 to 60.2 degrees at the four corners against the stab bench's 52.4 to 59.8 on the extracted cells. The 75 degrees of the reference procedure is not reached within M1's gate current: the first cut's narrowest M1 with gm/Id of 17.5 read 45.5 degrees through a 20 kOhm switch, the step 2 grid of ten M1 sizes through the real switch reads 48.5 to 64.0 degrees, and every size above 54 degrees either draws 5.2 pA at ff_hot (0.4 um long, where a 24 um M1 already failed settle_tail, above) or holds the gain at ss_hot under 81 dB (6 and 8 um at 0.25 um). GBW is 197.1 MHz at tt within the 22 vbpl fingers of M4; the step 3 grid over 18 to 24 fingers reaches 200 MHz only beyond the main branch's budget, and the first cut read 192 MHz.
 
-**Slow-part fit after the gain repair.** The held output after the gain repair lies within 1 uV of where it lay before, or closer to its final value, at every time from 60 ns on, at each corner and mode that was run (settle bench on the extracted cells, before and after). The slow_part figure still moved by a factor of 3 to 4 in some cases, and at ss_cold (x4) and at tt (x1) it now reads above its 20 uV row, where it read below it before. What remains after 70 ns is a few microvolts of the main loop's own settling, and the fit, whose time constant may fall to 1 ns, finds a 2 to 3 ns exponential in it and extrapolates it back to 60 ns. The x4 row was unmet before at ss_hot, tt and ff_hot, and the x1 row at ss_hot.
+**Slow part at x8 and ss_hot after the gain repair.** The two-exponential fit of the settle bench's post script reads 67.1 uV at x8 and ss_hot after the gain repair, with a 15.4 ns exponential beside a 10.9 ns main pole, where it read 0.13 uV before and decided the slow part absent. The held output lies closer to its final value at every time from 40 ns on than before, so the figure moved because the two time constants now lie 1.42 apart, just over the 1.3 at which the fit takes them as one. slow_part_x8 is unmet at ss_hot, and the x4 and x1 rows are met at every corner (settle bench on the extracted cells, before and after).
 
-| Held output less its final value | 60 ns | 70 ns | 80 ns | 100 ns | 150 ns |
+| Held output less its final value, x8 at ss_hot | 60 ns | 80 ns | 100 ns | 120 ns | 150 ns |
 |---|---|---|---|---|---|
-| x4, ss_cold, before | -23.8 uV | -8.8 uV | -6.0 uV | -5.2 uV | -4.9 uV |
-| x4, ss_cold, after | -22.3 uV | -7.5 uV | -5.3 uV | -5.1 uV | -4.9 uV |
-| x1, tt, before | -10.3 uV | -5.2 uV | -3.6 uV | -2.9 uV | -2.7 uV |
-| x1, tt, after | -7.6 uV | -3.8 uV | -2.9 uV | -2.8 uV | -2.7 uV |
-| x4, ss_hot, before | -87.3 uV | -24.3 uV | -10.1 uV | -4.5 uV | -3.4 uV |
-| x4, ss_hot, after | -85.8 uV | -22.7 uV | -8.7 uV | -4.0 uV | -3.6 uV |
+| before | -2562 uV | -405.0 uV | -69.9 uV | -17.3 uV | -7.8 uV |
+| after | -2493 uV | -389.7 uV | -65.7 uV | -15.9 uV | -7.4 uV |
 
-| slow_uv in uV (time constant in ns) | ss_hot | tt | ss_cold | ff_hot |
+| slow_uv in uV | ss_hot | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| x4 before | 60.7 (9.1) | 26.0 (8.0) | 15.1 (6.8) | 40.9 (10.0) |
-| x4 after | 76.0 (7.2) | 46.2 (4.8) | 52.3 (3.3) | 53.4 (7.0) |
-| x1 before | 23.8 (9.5) | 8.3 (7.8) | 4.3 (7.5) | 16.7 (9.0) |
-| x1 after | 24.0 (7.5) | 30.5 (3.0) | 0.2 (30.4) | 19.4 (5.9) |
+| x1 before | 7.4 | 5.3 | 4.0 | 4.3 |
+| x1 after | 6.0 | 2.7 | 0 | 2.4 |
+| x8 before | 0.13 | 0 | 0.12 | 0.27 |
+| x8 after | 67.1 | 10.9 | 0 | 0.21 |
 
 **Noise.** In the extracted sign-off run the estimate reads 380 to 445 uV against the stretch limit of 350 uV. Most of it is the noise that the release samples on the summing node in unity feedback (345 to 400 uV), which includes the OTA's wideband noise and not only kT/C. The first cut's sign-off run read 307 to 389 uV; what raised it has not been traced.
 
