@@ -357,8 +357,13 @@ asked for.
      - Covered by, and state
    * - 1
      - ota_gain was met by 0.56 dB at ss_hot, and a mismatch sample there read 79.8 dB.
-     - @REPAIR1_FIX@
-     - ota_gain_mismatch_ss_hot, 30 samples at ss_hot. @REPAIR1_STATE@
+     - The x reference was not the lever: shifting x by -30 to +10 mV moved the lowest gain at
+       ss_hot by 0.2 dB at most. The NMOS-cascode booster's fold sink and its vbns diode are 1.5 um
+       long for the booster's gain, the PMOS-cascode booster's fold diode is fed from its tail
+       diode so that its fold, tail and load currents carry one mirror error, and vrefy sits 17 mV
+       lower. Power at tt rose by 0.1 uW (Design failures, 'Gain under mismatch at ss_hot').
+     - ota_gain_mismatch_ss_hot, 30 samples at ss_hot. The lowest sample reads 81.01 dB and the nominal devices 81.79 dB at ss_hot (ota_dc bench on the
+       extracted OTA).
    * - 2
      - The x4 tail read 28.6 uV at ff_hot from about 3.4 pA into the summing node.
      - ``make leakage`` sums every current into the summing node device by device at ff_hot and the
@@ -385,4 +390,8 @@ asked for.
        before the step, and the loop gain at 1 kHz is traced to the deck's break point (Design
        failures, 'Loop gain at 1 kHz under the OTA's gain times the feedback factor').
      - slow_part_x1, slow_part and slow_part_x8, ``make bias-shares``, and the model bench's
-       err60_diff_uv (-12.9 to +3.3 uV at x4 in the extracted view). @REPAIR5_STATE@
+       err60_diff_uv (-12.9 to +3.3 uV at x4 in the extracted view).
+       slow_part and slow_part_x1 are met at every corner. slow_part_x8 reads 67.1 uV at ss_hot, the kick
+       on vbpl, and stays open (signoff/pending). vrefx's self-cascode stays at 1.25 uA, because
+       2.5 uA cost the NMOS-cascode booster's margin on the schematic view (Design failures, 'Kick
+       on vrefx').
