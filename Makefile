@@ -30,13 +30,26 @@ test: test-units check
 
 SCHEMATIC_VIEW := -D view=schematic -D ota_layout= -D caps_layout= -D parasitics=
 
-# every configuration runs, and the first failure is reported at the end
+# The extracted run takes three quarters of the cores and the other three configurations the rest,
+# side by side, because each run's fault stage leaves most cores idle. Every configuration runs,
+# its log is printed whole once both sides are done, and any failure fails the target.
+CORES := $(shell nproc)
+EXTRACTED_CORES := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
+OTHER_CORES := $(shell echo $$(( $(CORES) - $(EXTRACTED_CORES) > 0 ? $(CORES) - $(EXTRACTED_CORES) : 1 )))
+CHECK_LOGS := build/check
+
 check: build layout
+	rm -rf $(CHECK_LOGS) && mkdir -p $(CHECK_LOGS)
 	status=0; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run $(CONFIG) $(SCHEMATIC_VIEW) || status=1; \
-	$(SIGNOFF) run signoff/ota.toml || status=1; \
-	$(SIGNOFF) run signoff/cds_caps.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) -j $(EXTRACTED_CORES) > $(CHECK_LOGS)/extracted.log 2>&1 & extracted=$$!; \
+	( other=0; \
+	  $(SIGNOFF) run $(CONFIG) $(SCHEMATIC_VIEW) -j $(OTHER_CORES) > $(CHECK_LOGS)/schematic.log 2>&1 || other=1; \
+	  $(SIGNOFF) run signoff/ota.toml -j $(OTHER_CORES) > $(CHECK_LOGS)/ota.log 2>&1 || other=1; \
+	  $(SIGNOFF) run signoff/cds_caps.toml -j $(OTHER_CORES) > $(CHECK_LOGS)/cds_caps.log 2>&1 || other=1; \
+	  exit $$other ) & others=$$!; \
+	wait $$extracted || status=1; \
+	wait $$others || status=1; \
+	for name in extracted schematic ota cds_caps; do cat $(CHECK_LOGS)/$$name.log; done; \
 	exit $$status
 
 # the datasheet and the README's results table, from the runs that check leaves

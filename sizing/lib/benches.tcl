@@ -27,7 +27,7 @@ namespace eval bench {
     }
 
     variable ota_cells {ota boost_ncascode boost_pcascode}
-    variable cds_cells {cds cds_caps tgate lv_inv lv_nand2 lv_nor3 lv_delay level_shifter}
+    variable cds_cells {cds cds_caps cds_switches tgate lv_inv lv_nand2 lv_nor3 lv_delay level_shifter}
 }
 
 proc bench::bias_lines {} {
