@@ -44,8 +44,8 @@ First review
      - Each booster's unity-gain frequency is a sizing target, with its loop margin a constraint.
      - pm_boost_ncascode and pm_boost_pcascode at every corner, both met on both views. The planted
        fault ``booster_at_node_pole`` draws the NMOS-cascode booster's fold cascode 2 um long, in
-       the cell and in the layout script's table, and is caught by pm_boost_ncascode (42.6 to 50.4
-       degrees in the extracted run, 38.2 to 47.9 in the schematic run).
+       the cell and in the layout script's table, and is caught by pm_boost_ncascode (47.3 to 54.7
+       degrees in the extracted run, 37.8 to 46.7 in the schematic run).
    * - R4
      - Sizing M1 for the stated margins pulls P_X down onto the booster window.
      - serious
@@ -60,7 +60,7 @@ First review
      - serious
      - x and y track the saturation voltages through self-cascode references, and the headroom is
        checked at both slow corners.
-     - ota_gain at every corner on both views and at the crossings: 80.56 dB at ss_hot and 81.40 at
+     - ota_gain at every corner on both views and at the crossings: 81.79 dB at ss_hot and 82.85 at
        ff_hot on the extracted OTA.
    * - R6
      - The sink cascode gate cannot be made from vdd, and the column sits lower than planned.
@@ -123,7 +123,7 @@ Second review
      - serious
      - readout.toml gives both drawn cells their layout, so settle, ota_dc and stab run the extracted
        OTA and capacitor array together at every corner; CI runs it as the schematic view too.
-     - The extracted run: closed_loop_gain 3.9986 to 3.9994, settle_60ns 42.5 uV at worst (ss_hot).
+     - The extracted run: closed_loop_gain 3.9960 to 3.9969, settle_60ns 84.3 uV at worst (ss_hot).
        cds_caps.toml holds the drawn array alone, with its own planted via fault.
    * - C3
      - Settling sampled at 60 ns alone passes an error that crosses zero there and leaves the band
@@ -131,8 +131,8 @@ Second review
      - serious
      - err60_uv is the largest absolute error from 60 ns to 1 us after the step, against the value
        at 1 us.
-     - settle_60ns at every corner: met, 42.5 uV at worst (ss_hot) in the extracted run and 66.4 uV
-       (ss_hot) in the schematic run.
+     - settle_60ns at every corner: met, 84.3 uV at worst (ss_hot) in the extracted run and 35.4 uV
+       (ff_hot) in the schematic run.
 
 Review of the first cut
 -----------------------
@@ -213,8 +213,8 @@ Second round of the design review
        the sizing step, and the window is checked at ff_hot and ss_cold inside each trial. The NMOS
        side's fold sink is 1.5 um since the gain repair, which cost its loop 0.6 degrees at ss_cold
        on the extracted OTA and 2.1 on the schematic view.
-     - The sizing record (fold poles 1.62 to 2.23 times the node pole), pm_boost_ncascode (64.3 to
-       71.7) and pm_boost_pcascode (57.4 to 59.6) on the extracted cells at the four corners, and
+     - The sizing record (fold poles 1.62 to 2.23 times the node pole), pm_boost_ncascode (64.9 to
+       70.9) and pm_boost_pcascode (61.6 to 63.5) on the extracted cells at the four corners, and
        56.1 at the fast cold crossing in the crossing record.
    * - R12
      - Shorter load devices bought 11% of booster bandwidth and cost the gain row (76 to 79.7 dB at
@@ -229,7 +229,9 @@ Second round of the design review
      - serious
      - Bias branches at a quarter of the reference; booster currents are recorded outputs of the
        sizing step.
-     - power at tt: 164.5 uW in the channel bench (limit 180, design cap 170).
+     - power at tt: 175.3 uW in the channel bench at x4 (limit 180), 172.8 to 176.3 uW in the other
+       gain modes. The local bias diodes of the booster devices and vbpl's 5 uA (repair 5 of the review
+       of the signed-off revision) take about 9 uW of it, above the 170 uW design cap.
    * - R14
      - A clamped photodiode model drains the floating diffusion through the open transfer gate.
      - serious
@@ -269,7 +271,7 @@ budget. Its fixes were made in the plan and are built as stated below.
        0.77 kOhm at ss_cold in the switch sizing record), driven from vpix by level shifters. No lv
        device connects out or fbp to a floating plate.
      - The channel bench reads an x8 over-range row and then a dark x4 row and a full x1 row at every
-       corner (function_modes, err_modes_mv 0.43 to 0.55 mV against 2 mV), beside the x4 rows of
+       corner (function_modes, err_modes_mv 0.44 to 0.55 mV against 2 mV), beside the x4 rows of
        function and transfer_recovery.
    * - R17
      - An unused group's reset injection is not stored by the auto-zero, 1.1 to 4 mV at the column.
@@ -286,7 +288,7 @@ budget. Its fixes were made in the plan and are built as stated below.
        traced device by device (``make leakage``): M1's gate tunnelling is 99.5 to 100% of it, and
        a shorter M1 loses the gain row at ss_hot. The settle bench prints the leakage from the
        drift (sum_leak_pa) at every corner and mode.
-     - settle_tail_x8 at every corner (57.6 uV at ff_hot in the extracted run) and record/leakage.md
+     - settle_tail_x8 at every corner (57.5 uV at ff_hot in the extracted run) and record/leakage.md
        at ff_hot and the fast cold crossing.
    * - R19
      - The mode rows add 3 to 4.6 minutes on 8 cores, and CI was already over 30 minutes.
@@ -303,8 +305,8 @@ budget. Its fixes were made in the plan and are built as stated below.
      - minor
      - The floor holds at x4 and x8. x1 and x2 are held by their own settling and tail rows, and
        the stab bench prints each booster crossing's ratio to the main crossing.
-     - pm_main_x1 and pm_main_x2 (86.4 to 91.5 degrees), ratio_boostn_main and ratio_boostp_main
-       (1.84 to 2.71 at x1 and x2, 3.74 to 6.96 at x4 and x8), settle_60ns_x1 and x2, settle_tail_x1
+     - pm_main_x1 and pm_main_x2 (86.5 to 91.6 degrees), ratio_boostn_main and ratio_boostp_main
+       (1.83 to 2.84 at x1 and x2, 3.79 to 7.16 at x4 and x8), settle_60ns_x1 and x2, settle_tail_x1
        and x2, all in the extracted run.
    * - R21
      - Drawn leaves drop their wire estimates from the schematic view.
@@ -325,7 +327,7 @@ budget. Its fixes were made in the plan and are built as stated below.
      - serious
      - The booster devices whose drains swing take about 5 uA of bias diodes of their own inside the
        OTA, and vbpl's diode carries 5 uA (Design failures, 'Bias kick through M4').
-     - The settle bench's slow part and channel power at tt, 175.2 uW at x4 and 172.8 to 176.2 uW
+     - The settle bench's slow part and channel power at tt, 175.3 uW at x4 and 172.8 to 176.3 uW
        in the other modes.
    * - R24
      - 20 uV on a 0.75 V net is two to three simulator tolerances.
@@ -390,7 +392,8 @@ asked for.
        before the step, and the loop gain at 1 kHz is traced to the deck's break point (Design
        failures, 'Loop gain at 1 kHz under the OTA's gain times the feedback factor').
      - slow_part_x1, slow_part and slow_part_x8, ``make bias-shares``, and the model bench's
-       err60_diff_uv (-12.9 to +3.3 uV at x4 in the extracted view).
+       err60_diff_uv (-6.6 to +4.4 uV at x4 in the extracted run, +1.9 to +10.3 uV in the
+       schematic run).
        slow_part and slow_part_x1 are met at every corner. slow_part_x8 reads 67.1 uV at ss_hot, the kick
        on vbpl, and stays open (signoff/pending). vrefx's self-cascode stays at 1.25 uA, because
        2.5 uA cost the NMOS-cascode booster's margin on the schematic view (Design failures, 'Kick
