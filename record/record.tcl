@@ -76,7 +76,7 @@ foreach run $runs {
             puts $out "    $line"
         }
         if {[regexp {^row (\S+), (missed|not measured)} $line -> row]} {
-            if {$row eq "power" && $mode eq "crossings"} {
+            if {[string match power* $row] && $mode eq "crossings"} {
                 # the specification states power at 1.2 V, 3.3 V and 27 C only
                 incr excused
                 puts $out "    (power is specified at tt only, so its crossing values are recorded and not judged)"

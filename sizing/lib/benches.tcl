@@ -307,6 +307,8 @@ proc bench::autozero {folder corner ota boosters} {
         "xcds col in outr held vref az fb hold gain1 gain0 vdd 0 vpix cds"
     } \n]\n
     append text "[ota_instance ota_bench $ota]\n[nodesets 0]\n"
+    # the inner plates of the unused groups float at x4, so every node is shunted as in the stab deck
+    append text ".options rshunt=1e12\n"
     append text ".control\nset num_threads=1\nop\n[node_probes {in out}]\n"
     append text "let t=@n.xota.xm1.nsg13_lv_nmos\[ige\]\necho \"fig m1_ige \$&t\"\n"
     append text "alter vprobe acmag=1\nac dec 20 10k 50g\nwrdata az1.txt v(out) v(outr) i(vprobe)\nalter vprobe acmag=0\n"
