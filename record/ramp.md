@@ -12,11 +12,11 @@ Only tt on the extracted view was run. The ramp runs on the model alone, with no
 
 ## model bench
 
-    model tt: doublet_residue=0.005377, gbw_mhz=172.23, slew_v_us=33.19, gain=3.9997, transistor_err60_uv=10.951, err60_uv=44.206, agree_pct=0.00873, inl_pct=0.000731
-    row model_agreement, met on the schematic: 0.00873 % (at most 0.02) at tt
-    row inl, met on the schematic: 0.000731 % (at most 0.05) at tt
-    row model_settle, met on the schematic: 44.206 uV (at most 200) at tt
-    Not a sign-off. Schematic of lv_inv, lv_nand2, lv_nor3, lv_delay, tgate and 5 more; runs in build/record/ramp/model/spec
+    model tt: doublet_residue=0.087571, gbw_mhz=157.75, slew_v_us=31.56, gain=3.9988, transistor_err60_uv=39.477, err60_uv=38.935, err60_diff_uv=-0.542, agree_pct=0.0005, inl_pct=0.000668
+    row model_agreement, met on the schematic: 0.0005 % (at most 0.02) at tt
+    row inl, met on the schematic: 0.000668 % (at most 0.05) at tt
+    row model_settle, met on the schematic: 38.935 uV (at most 200) at tt
+    Not a sign-off. Schematic of lv_inv, lv_nand2, lv_nor3, lv_delay, tgate and 6 more; runs in build/record/ramp/model/spec
 
 ## results
 
@@ -24,27 +24,27 @@ INL is the worst deviation of the output swing (held after the step less held be
 
 | figure | value | limit | run |
 |---|---|---|---|
-| INL, 1024 reads | 0.000731 % of full scale, at read 413 | 0.05 % (row inl, stretch) | build/record/ramp/ramp_1024.txt |
-| DNL, 1024 reads | -0.000042 steps, from read 3 to 4 | none | build/record/ramp/ramp_1024.txt |
-| endpoint gain, 1024 reads | 3.99972 | none | build/record/ramp/ramp_1024.txt |
-| INL, 64 reads of the model bench | 0.000731 % of full scale | 0.05 % (row inl, stretch) | build/record/ramp/model/spec/model/tt |
+| INL, 1024 reads | 0.000668 % of full scale, at read 406 | 0.05 % (row inl, stretch) | build/record/ramp/ramp_1024.txt |
+| DNL, 1024 reads | -0.000037 steps, from read 0 to 1 | none | build/record/ramp/ramp_1024.txt |
+| endpoint gain, 1024 reads | 3.99864 | none | build/record/ramp/ramp_1024.txt |
+| INL, 64 reads of the model bench | 0.000668 % of full scale | 0.05 % (row inl, stretch) | build/record/ramp/model/spec/model/tt |
 
 Worst reads against the endpoint line, from build/record/ramp/ramp_1024.txt:
 
 | read | column step (mV) | output swing (mV) | deviation (uV at the output) | deviation (% of full scale) |
 |---|---|---|---|---|
-| 413 | 40.3715 | 161.4716 | -2.923 | -0.000731 |
-| 406 | 39.6872 | 158.7347 | -2.923 | -0.000731 |
-| 409 | 39.9804 | 159.9077 | -2.923 | -0.000731 |
+| 406 | 39.6872 | 158.6985 | -2.672 | -0.000668 |
+| 413 | 40.3715 | 161.4347 | -2.671 | -0.000668 |
+| 409 | 39.9804 | 159.8712 | -2.671 | -0.000668 |
 
 Worst steps, from build/record/ramp/ramp_1024.txt:
 
 | from read | to read | output step (uV) | DNL (steps) |
 |---|---|---|---|
-| 3 | 4 | 390.963 | -0.000042 |
-| 0 | 1 | 390.964 | -0.000039 |
-| 1 | 2 | 390.964 | -0.000039 |
+| 0 | 1 | 390.859 | -0.000037 |
+| 2 | 3 | 390.859 | -0.000037 |
+| 4 | 5 | 390.859 | -0.000037 |
 
-The 1024-read INL of 0.000731 % is within the specification's limit of 0.05 % of full scale. The row inl is a stretch row, judged on the model bench's 64-read ramp (0.000731 % in build/record/ramp/model/spec/model/tt), so this record gates nothing.
+The 1024-read INL of 0.000668 % is within the specification's limit of 0.05 % of full scale. The row inl is a stretch row, judged on the model bench's 64-read ramp (0.000668 % in build/record/ramp/model/spec/model/tt), so this record gates nothing.
 
 0 missed rows
