@@ -86,6 +86,8 @@ The sizing bench follows the new cells (vbns at 1.5 um, vrefy 1.2 um long), but 
 
 **Parking an unused group.** A switch that parks an unused plate on fbp would give it a DC level without loading out, but in the transfer pulse out and fbp sit at ground while the summing node stays near 0.5 V. The parked plate then holds the gain switch's source at ground with its gate at ground, and an hv NMOS leaks 1.9 pA per um at ff_hot there against 0.08 pA per um with its source 0.1 V up (operating points of one device at ff, 85 C). A 1.5 um switch would lose about 0.56 fC in the 200 ns pulse, 1.4 mV at the column at x4, so the plates float, as planned.
 
+**Junction of the gain switches on the summing node.** The first gain switches of groups c and d were 3 and 6 um wide, twice what the 2 kOhm budget needs, and their source junctions added to the summing node's capacitance, which lowers the feedback factor of every mode. Each switch in series with its group is a pole at 1/(2 pi R C), so 1.6 kOhm with 100 fF (group c) or 0.8 kOhm with 200 fF (group d) still sits at 1 GHz, far above the main loop's 15 to 65 MHz crossings. Groups b and c are 1.5 um and group d 3 um wide at 0.6 um, 1.55 and 0.77 kOhm at ss_cold in the switch sizing record.
+
 **Hold pedestal in the x1 mode.** With the half-size hold dummy, the offset bench read -0.85 mV at tt and -1.21 mV at ff_hot at x1 against -0.002 and -0.15 mV at x4 (offset at tt, ff_hot and ss_cold, schematic, no mismatch). The output stood 0.02 mV from the reference before the hold opened in both modes, and the hold edge moved it by 1.23 mV at x1 and 0.72 mV at x4 (deck copies at ff_hot). The pedestal is an output error, so x1 refers it to the column four times larger than x4. The dummy's NMOS is now 3.08 um, a little over half of the 6 um switch. The same runs read -0.19 to 0.19 mV at x1, 0.10 to 0.28 mV at x4 and 0.08 to 0.19 mV at x8, and 30 samples at x1 give -1.36 mV as mean less 3 sigma at ff_hot against 1.5.
 
 **Lag of the bench diode after the x1 row.** The channel bench first read an x2 half-scale row after the x1 full-scale row, and its column swing was 135.7 mV against 80 to 120 mV, because the bench diode left part of the 1.8 fC of the x1 row for the next one (the x1 row itself swung 367.6 mV and read within 0.13 mV). The x1 row is now the last of the bench, and the x2 row reads 101.5 mV at tt on the schematic.
@@ -107,6 +109,8 @@ The sizing bench follows the new cells (vbns at 1.5 um, vrefy 1.2 um long), but 
 **First DRC of the 50 fF array.** The corner pads of the top-plate taps were 1.4 um wide against TM1.a's 1.64 um, and the Metal2 and Metal4 diagonals left notches against their via pads (M2.b, M4.b). The pads are 1.7 um, and square pads close the diagonal ends.
 
 **Static loop error at x8 in the sequencer bench.** With the model's tt parameters the x8 full-scale row read 215 uV away from eight times the column swing against the bench's 200 uV, because 1/(A beta) at 85.6 dB and beta 0.10 is about 210 uV on a 0.4 V step. The bench's expected value now carries that error from the model's mid-range gain and the mode's feedback factor, and the rows land 1 to 7 uV away.
+
+**Sizing's auto-zero loop after the cds split.** The first run of `make sizing` after cds was split into cds_caps and cds_switches failed at every auto-zero deck ('unknown subckt' for xcds.xswitches), because the sizing benches listed the old leaves, and then at the operating point, because the unused groups' plates float at x4. The benches now include cds_switches and shunt every node with 1 TOhm as the stab deck does. With that, the record ran through and no longer agrees with the cells (signoff/pending, sizing-targets).
 
 **Nominal gains in the sequencer bench.** In the extracted sign-off run the self-checking bench missed four rows: the x8 full and half rows by 516 and 253 uV, the x2 full row by -470 uV and the x1 full row by -867 uV, against 200 uV. The model was right and the bench was not. The bench expected each row at the mode's nominal gain, while the drawn array's cin over cf reads 0.99784, 1.99766, 3.99970 and 8.01041, and 0.22% of a 0.4 V row is 860 uV. The bench now expects each row at its own mode's cin over cf, and the closed-loop gain rows hold the ratio. The seq bench at tt on the extracted view then reads every row within 7 uV.
 
