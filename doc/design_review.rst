@@ -5,7 +5,10 @@ The plan of the channel was reviewed against the specification before the circui
 and again later on a second reading of the plan. Each finding below keeps its failing case, its
 severity, the fix that was made (or the reason for none), and the test or run that covers it. The
 state is that of the sign-off runs that the README names: the extracted view (``signoff run
-signoff/readout.toml``) and the schematic view of the same configuration.
+signoff/readout.toml``) and the schematic view of the same configuration. Figures of the OTA sizing record
+(``make sizing``) in the first two rounds are those of its run before the gain modes. Its run on
+the cells of the gain repair no longer agrees with the cells, which is open in signoff/pending
+(sizing-targets).
 
 First review
 ------------
