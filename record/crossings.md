@@ -19,66 +19,123 @@
 
 ## ota_dc
 
-    ota_dc x_ss_cold_vpix_high: gain_db=85.577, boostn_headroom_mv=569.78, boostp_headroom_mv=466.08
-    ota_dc x_ff_cold: gain_db=86.914, boostn_headroom_mv=779.39, boostp_headroom_mv=630.98
-    ota_dc x_ff_hot_vdd_low: gain_db=80.895, boostn_headroom_mv=606.11, boostp_headroom_mv=435.33
-    ota_dc x_ss_hot_bcs: gain_db=80.557, boostn_headroom_mv=519.08, boostp_headroom_mv=401.96
-    row ota_gain, met on the schematic: 80.5566 dB (at least 80) at x_ss_hot_bcs; 4 values from 80.557 to 86.914
+    ota_dc x_ss_cold_vpix_high: gain_db=86.731, boostn_headroom_mv=571.35, boostp_headroom_mv=451.25
+    ota_dc x_ff_cold: gain_db=87.617, boostn_headroom_mv=784.81, boostp_headroom_mv=609.81
+    ota_dc x_ff_hot_vdd_low: gain_db=81.229, boostn_headroom_mv=611.17, boostp_headroom_mv=414.17
+    ota_dc x_ss_hot_bcs: gain_db=81.789, boostn_headroom_mv=517.8, boostp_headroom_mv=383.89
+    row ota_gain, met on the schematic: 81.2293 dB (at least 80) at x_ff_hot_vdd_low; 4 values from 81.229 to 87.617
     Not a sign-off. Schematic of bias, boost_ncascode, boost_pcascode; runs in build/record/crossings/ota_dc/spec
 
 ## settle
 
-    settle x_ss_cold_vpix_high: before=0.40018, colbefore=1, after=0.80012, colafter=0.9, err60=6.0338e-06, tail=4.873e-06, err60_uv=6.0338, tail_uv=4.873, gain=3.9994, swing_mv=399.94
-    settle x_ff_cold: before=0.40021, colbefore=1, after=0.80019, colafter=0.9, err60=3.0957e-05, tail=2.9853e-05, err60_uv=30.957, tail_uv=29.853, gain=3.9998, swing_mv=399.98
-    settle x_ff_hot_vdd_low: before=0.39993, colbefore=1, after=0.79982, colafter=0.9, err60=2.8187e-05, tail=2.8107e-05, err60_uv=28.187, tail_uv=28.107, gain=3.9989, swing_mv=399.89
-    settle x_ss_hot_bcs: before=0.4, colbefore=1, after=0.79987, colafter=0.9, err60=6.1513e-05, tail=4.1571e-06, err60_uv=61.513, tail_uv=4.1571, gain=3.9986, swing_mv=399.86
-    row settle_60ns, met on the schematic: 61.5133 uV (at most 200) at x_ss_hot_bcs; 4 values from 6.0338 to 61.513
-    row settle_tail, met on the schematic: 29.8534 uV (at most 40) at x_ff_cold; 4 values from 4.1571 to 29.853
-    row closed_loop_gain, met on the schematic: 3.99864 (at least 3.96, at most 4.04) at x_ss_hot_bcs; 4 values from 3.9986 to 3.9998
-    Not a sign-off. Schematic of bias, lv_inv, lv_delay, lv_nand2, level_shifter and 2 more; runs in build/record/crossings/settle/spec
+    settle x_ss_cold_vpix_high: before=0.40018, colbefore=1, after=0.79986, colafter=0.9, err60=2.1864e-05, err100=5.077e-06, tail=4.9069e-06, err60_uv=21.864, err100_uv=5.077, tail_uv=4.9069, gain=3.9968, swing_mv=399.69, t05_ns=46.725, t01_ns=56.225, level=0.14768..1.0038, at10=0.14548..1.0035, at40=0.14776..1.0038, at60=0.14769..1.0038, at150=0.14768..1.0038, slow_uv=2.015, slow_tau_ns=14.76, main_tau_ns=5.539, drift_uv_per_us=5.772, slow_rms_uv=0.0102, sum_leak_pa=-0.5772
+    settle x_ff_cold: before=0.40023, colbefore=1, after=0.7999, colafter=0.9, err60=4.1512e-05, err100=3.1701e-05, tail=3.0049e-05, err60_uv=41.513, err100_uv=31.701, tail_uv=30.049, gain=3.9968, swing_mv=399.68, t05_ns=44.946, t01_ns=60.946, level=0.15001..1.0887, at10=0.14777..1.0885, at40=0.15008..1.0887, at60=0.15001..1.0887, at150=0.15001..1.0887, slow_uv=1.778, slow_tau_ns=15.35, main_tau_ns=5.306, drift_uv_per_us=35.36, slow_rms_uv=0.00939, sum_leak_pa=-3.536
+    settle x_ff_hot_vdd_low: before=0.39995, colbefore=1, after=0.79954, colafter=0.9, err60=7.5267e-05, err100=2.9837e-05, tail=2.8237e-05, err60_uv=75.267, err100_uv=29.837, tail_uv=28.238, gain=3.996, swing_mv=399.6, t05_ns=52.381, t01_ns=70.381, level=0.22681..0.90968, at10=0.22432..0.90941, at40=0.2269..0.90967, at60=0.22685..0.90968, at150=0.22681..0.90968, slow_uv=0, slow_tau_ns=6.094, main_tau_ns=6.094, drift_uv_per_us=33.2, slow_rms_uv=0.231, sum_leak_pa=-3.32
+    settle x_ss_hot_bcs: before=0.40001, colbefore=1, after=0.79958, colafter=0.9, err60=5.5146e-05, err100=4.5801e-06, tail=4.2784e-06, err60_uv=55.146, err100_uv=4.5801, tail_uv=4.2784, gain=3.9958, swing_mv=399.57, t05_ns=51.92, t01_ns=62.42, level=0.22762..0.94454, at10=0.22521..0.94431, at40=0.2277..0.94453, at60=0.22766..0.94454, at150=0.22762..0.94454, slow_uv=0, slow_tau_ns=6.283, main_tau_ns=6.283, drift_uv_per_us=5.113, slow_rms_uv=0.436, sum_leak_pa=-0.5113
+    settle x_ss_cold_vpix_high gain=1: before=0.40005, colbefore=1, after=0.80004, colafter=0.6, err60=3.4482e-06, err100=1.2006e-06, tail=1.1662e-06, err60_uv=3.4482, err100_uv=1.2006, tail_uv=1.1663, gain=0.99998, swing_mv=399.99, t05_ns=31.164, t01_ns=39.164, level=0.14768..1.0038, at10=0.12625..1.0042, at40=0.14803..1.0038, at60=0.1477..1.0038, at150=0.14768..1.0038, slow_uv=0, slow_tau_ns=5.753, main_tau_ns=5.753, drift_uv_per_us=1.41, slow_rms_uv=0.046, sum_leak_pa=-0.5639
+    settle x_ff_cold gain=1: before=0.40006, colbefore=1, after=0.80007, colafter=0.6, err60=8.7105e-06, err100=7.8854e-06, tail=7.4847e-06, err60_uv=8.7105, err100_uv=7.8854, tail_uv=7.4847, gain=1, swing_mv=400.01, t05_ns=27.304, t01_ns=34.304, level=0.15001..1.0887, at10=0.12841..1.0881, at40=0.1502..1.0887, at60=0.15002..1.0887, at150=0.15001..1.0887, slow_uv=1.42, slow_tau_ns=7.23, main_tau_ns=0, drift_uv_per_us=8.813, slow_rms_uv=0.00916, sum_leak_pa=-3.525
+    settle x_ff_hot_vdd_low gain=1: before=0.39998, colbefore=1, after=0.79996, colafter=0.6, err60=1.7421e-05, err100=7.3676e-06, tail=7.0567e-06, err60_uv=17.421, err100_uv=7.3676, tail_uv=7.0567, gain=0.99994, swing_mv=399.98, t05_ns=27.918, t01_ns=30.418, level=0.22681..0.90968, at10=0.21177..0.90929, at40=0.22724..0.90968, at60=0.22687..0.90968, at150=0.22681..0.90968, slow_uv=0, slow_tau_ns=1.753, main_tau_ns=1.753, drift_uv_per_us=8.336, slow_rms_uv=0.72, sum_leak_pa=-3.334
+    settle x_ss_hot_bcs gain=1: before=0.4, colbefore=1, after=0.79998, colafter=0.6, err60=1.3123e-05, err100=1.1742e-06, tail=1.1702e-06, err60_uv=13.123, err100_uv=1.1742, tail_uv=1.1702, gain=0.99993, swing_mv=399.97, t05_ns=28.752, t01_ns=30.752, level=0.22762..0.94454, at10=0.20777..0.9445, at40=0.22809..0.94454, at60=0.2277..0.94454, at150=0.22762..0.94454, slow_uv=0, slow_tau_ns=1.793, main_tau_ns=1.793, drift_uv_per_us=1.333, slow_rms_uv=0.911, sum_leak_pa=-0.5331
+    settle x_ss_cold_vpix_high gain=2: before=0.40009, colbefore=1, after=0.8, colafter=0.8, err60=3.2576e-06, err100=2.4992e-06, tail=2.4133e-06, err60_uv=3.2576, err100_uv=2.4992, tail_uv=2.4133, gain=1.9996, swing_mv=399.91, t05_ns=34.742, t01_ns=41.242, level=0.14768..1.0038, at10=0.14451..1.0033, at40=0.1478..1.0038, at60=0.14768..1.0038, at150=0.14768..1.0038, slow_uv=0, slow_tau_ns=4.059, main_tau_ns=4.059, drift_uv_per_us=2.861, slow_rms_uv=0.0394, sum_leak_pa=-0.5723
+    settle x_ff_cold gain=2: before=0.40012, colbefore=1, after=0.80004, colafter=0.8, err60=1.6579e-05, err100=1.5835e-05, tail=1.5007e-05, err60_uv=16.579, err100_uv=15.835, tail_uv=15.007, gain=1.9996, swing_mv=399.92, t05_ns=32.076, t01_ns=39.076, level=0.15001..1.0887, at10=0.14664..1.0883, at40=0.1501..1.0887, at60=0.15001..1.0887, at150=0.15001..1.0887, slow_uv=0, slow_tau_ns=3.761, main_tau_ns=3.761, drift_uv_per_us=17.64, slow_rms_uv=0.0459, sum_leak_pa=-3.528
+    settle x_ff_hot_vdd_low gain=2: before=0.39997, colbefore=1, after=0.79985, colafter=0.8, err60=2.032e-05, err100=1.4875e-05, tail=1.4164e-05, err60_uv=20.32, err100_uv=14.875, tail_uv=14.164, gain=1.9994, swing_mv=399.88, t05_ns=34.915, t01_ns=39.415, level=0.22681..0.90968, at10=0.22223..0.90918, at40=0.22701..0.90968, at60=0.22685..0.90968, at150=0.22681..0.90968, slow_uv=0, slow_tau_ns=2.735, main_tau_ns=2.735, drift_uv_per_us=16.67, slow_rms_uv=0.435, sum_leak_pa=-3.335
+    settle x_ss_hot_bcs gain=2: before=0.4, colbefore=1, after=0.79987, colafter=0.8, err60=8.3808e-06, err100=2.3043e-06, tail=2.2686e-06, err60_uv=8.3808, err100_uv=2.3043, tail_uv=2.2686, gain=1.9993, swing_mv=399.87, t05_ns=34.873, t01_ns=39.373, level=0.22762..0.94454, at10=0.22305..0.9441, at40=0.22783..0.94454, at60=0.22767..0.94454, at150=0.22762..0.94454, slow_uv=0, slow_tau_ns=2.954, main_tau_ns=2.954, drift_uv_per_us=2.662, slow_rms_uv=0.551, sum_leak_pa=-0.5324
+    settle x_ss_cold_vpix_high gain=8: before=0.40035, colbefore=1, after=0.79962, colafter=0.95, err60=0.00078039, err100=1.842e-05, tail=1.0001e-05, err60_uv=780.39, err100_uv=18.42, tail_uv=10.001, gain=7.9854, swing_mv=399.27, t05_ns=72.473, t01_ns=88.973, level=0.14768..1.0038, at10=0.14651..1.0037, at40=0.1477..1.0037, at60=0.14769..1.0038, at150=0.14768..1.0038, slow_uv=0, slow_tau_ns=8.787, main_tau_ns=8.787, drift_uv_per_us=11.75, slow_rms_uv=1.01, sum_leak_pa=-0.5875
+    settle x_ff_cold gain=8: before=0.40044, colbefore=1, after=0.79967, colafter=0.95, err60=0.00067399, err100=6.9072e-05, tail=6.003e-05, err60_uv=673.99, err100_uv=69.072, tail_uv=60.03, gain=7.9847, swing_mv=399.23, t05_ns=72.99, t01_ns=433.49, level=0.15001..1.0887, at10=0.14876..1.0886, at40=0.15004..1.0887, at60=0.15002..1.0887, at150=0.15001..1.0887, slow_uv=0, slow_tau_ns=8.554, main_tau_ns=8.554, drift_uv_per_us=70.65, slow_rms_uv=1.09, sum_leak_pa=-3.533
+    settle x_ff_hot_vdd_low gain=8: before=0.3999, colbefore=1, after=0.79899, colafter=0.95, err60=0.0021376, err100=0.0001044, tail=5.6853e-05, err60_uv=2137.6, err100_uv=104.4, tail_uv=56.853, gain=7.9818, swing_mv=399.09, t05_ns=88.167, t01_ns=399.17, level=0.22681..0.90968, at10=0.2257..0.90959, at40=0.22676..0.90966, at60=0.22683..0.90967, at150=0.22681..0.90968, slow_uv=8.231, slow_tau_ns=22.15, main_tau_ns=10.51, drift_uv_per_us=66.59, slow_rms_uv=1.62, sum_leak_pa=-3.329
+    settle x_ss_hot_bcs gain=8: before=0.40001, colbefore=1, after=0.79905, colafter=0.95, err60=0.0022501, err100=5.8355e-05, tail=9.3366e-06, err60_uv=2250.1, err100_uv=58.355, tail_uv=9.3366, gain=7.9809, swing_mv=399.05, t05_ns=85.68, t01_ns=104.68, level=0.22762..0.94454, at10=0.22658..0.94448, at40=0.22755..0.94452, at60=0.22764..0.94453, at150=0.22762..0.94454, slow_uv=21.46, slow_tau_ns=18.38, main_tau_ns=10.59, drift_uv_per_us=10.58, slow_rms_uv=0.813, sum_leak_pa=-0.5292
+    row settle_60ns, met on the schematic: 75.2666 uV (at most 200) at x_ff_hot_vdd_low; 4 values from 21.864 to 75.267
+    row settle_tail, met on the schematic: 30.0495 uV (at most 40) at x_ff_cold; 4 values from 4.2784 to 30.049
+    row closed_loop_gain, met on the schematic: 3.99575 (at least 3.96, at most 4.04) at x_ss_hot_bcs; 4 values from 3.9958 to 3.9968
+    row closed_loop_gain_x1, met on the schematic: 0.99993 (at least 0.99, at most 1.01) at x_ss_hot_bcs gain=1; 4 values from 0.99993 to 1
+    row closed_loop_gain_x2, met on the schematic: 1.99933 (at least 1.98, at most 2.02) at x_ss_hot_bcs gain=2; 4 values from 1.9993 to 1.9996
+    row closed_loop_gain_x8, met on the schematic: 7.9809 (at least 7.92, at most 8.08) at x_ss_hot_bcs gain=8; 4 values from 7.9809 to 7.9854
+    row settle_60ns_x1, met on the schematic: 17.4205 uV (at most 200) at x_ff_hot_vdd_low gain=1; 4 values from 3.4482 to 17.421
+    row settle_60ns_x2, met on the schematic: 20.32 uV (at most 200) at x_ff_hot_vdd_low gain=2; 4 values from 3.2576 to 20.32
+    row settle_100ns_x8, met on the schematic: 104.398 uV (at most 200) at x_ff_hot_vdd_low gain=8; 4 values from 18.42 to 104.4
+    row settle_60ns_x8, missed on the schematic: 2250.07 uV (at most 200) at x_ss_hot_bcs gain=8; 4 values from 673.99 to 2250.1, 4 outside
+    row settle_tail_x1, met on the schematic: 7.4847 uV (at most 40) at x_ff_cold gain=1; 4 values from 1.1663 to 7.4847
+    row settle_tail_x2, met on the schematic: 15.0067 uV (at most 40) at x_ff_cold gain=2; 4 values from 2.2686 to 15.007
+    row settle_tail_x8, met on the schematic: 60.0298 uV (at most 80) at x_ff_cold gain=8; 4 values from 9.3366 to 60.03
+    row slow_part_x1, met on the schematic: 1.42 uV (at most 20) at x_ff_cold gain=1; 4 values from 0 to 1.42
+    row slow_part, met on the schematic: 2.015 uV (at most 20) at x_ss_cold_vpix_high; 4 values from 0 to 2.015
+    row slow_part_x8, missed on the schematic: 21.46 uV (at most 20) at x_ss_hot_bcs gain=8; 4 values from 0 to 21.46, 1 outside
+    Not a sign-off. Schematic of bias, cds_switches; runs in build/record/crossings/settle/spec
 
 ## stab
 
-    stab x_ss_cold_vpix_high: crossing_main_mhz=35.19, pm_main_deg=94.12, crossing_az_mhz=135.07, pm_az_deg=55.83, crossing_boostn_mhz=112.2, pm_boostn_deg=64.29, crossing_boostp_mhz=134.77, pm_boostp_deg=57.43
-    stab x_ff_cold: crossing_main_mhz=37.12, pm_main_deg=91.91, crossing_az_mhz=159.84, pm_az_deg=50.68, crossing_boostn_mhz=115.18, pm_boostn_deg=64.91, crossing_boostp_mhz=144.34, pm_boostp_deg=56.07
-    stab x_ff_hot_vdd_low: crossing_main_mhz=28.99, pm_main_deg=90.29, crossing_az_mhz=96.09, pm_az_deg=56.96, crossing_boostn_mhz=82.58, pm_boostn_deg=71.87, crossing_boostp_mhz=104.64, pm_boostp_deg=59.17
-    stab x_ss_hot_bcs: crossing_main_mhz=28.08, pm_main_deg=90.65, crossing_az_mhz=105.27, pm_az_deg=48.22, crossing_boostn_mhz=82.24, pm_boostn_deg=70.86, crossing_boostp_mhz=102.29, pm_boostp_deg=59.67
-    row pm_main, met on the schematic: 90.29 deg (at least 60) at x_ff_hot_vdd_low; 4 values from 90.29 to 94.12
-    row pm_autozero, met on the schematic: 48.22 deg (at least 45) at x_ss_hot_bcs; 4 values from 48.22 to 56.96
-    row pm_boost_ncascode, met on the schematic: 64.29 deg (at least 55) at x_ss_cold_vpix_high; 4 values from 64.29 to 71.87
-    row pm_boost_pcascode, met on the schematic: 56.07 deg (at least 55) at x_ff_cold; 4 values from 56.07 to 59.67
-    Not a sign-off. Schematic of lv_inv, lv_nand2, lv_nor3, lv_delay, tgate and 5 more; runs in build/record/crossings/stab/spec
+    stab x_ss_cold_vpix_high: crossing_main_mhz=30.94, pm_main_deg=93.09, crossing_az_mhz=133.33, pm_az_deg=56.48, crossing_boostn_mhz=133.1, pm_boostn_deg=64.91, crossing_boostp_mhz=123.72, pm_boostp_deg=61.57, ratio_boostn_main=4.3, ratio_boostp_main=4
+    stab x_ff_cold: crossing_main_mhz=32.39, pm_main_deg=91.46, crossing_az_mhz=157.03, pm_az_deg=51.08, crossing_boostn_mhz=135.79, pm_boostn_deg=65.84, crossing_boostp_mhz=139.15, pm_boostp_deg=60.36, ratio_boostn_main=4.19, ratio_boostp_main=4.3
+    stab x_ff_hot_vdd_low: crossing_main_mhz=25.44, pm_main_deg=90.1, crossing_az_mhz=93.21, pm_az_deg=55.97, crossing_boostn_mhz=102.43, pm_boostn_deg=70.92, crossing_boostp_mhz=97.92, pm_boostp_deg=63.13, ratio_boostn_main=4.03, ratio_boostp_main=3.85
+    stab x_ss_hot_bcs: crossing_main_mhz=24.65, pm_main_deg=90.19, crossing_az_mhz=103.79, pm_az_deg=48.45, crossing_boostn_mhz=100.9, pm_boostn_deg=70.3, crossing_boostp_mhz=92.86, pm_boostp_deg=63.57, ratio_boostn_main=4.09, ratio_boostp_main=3.77
+    stab x_ss_cold_vpix_high gain=1: crossing_main_mhz=65.47, pm_main_deg=88.8, crossing_az_mhz=100.01, pm_az_deg=77.47, crossing_boostn_mhz=139.26, pm_boostn_deg=61.97, crossing_boostp_mhz=123.99, pm_boostp_deg=60.84, ratio_boostn_main=2.13, ratio_boostp_main=1.89
+    stab x_ff_cold gain=1: crossing_main_mhz=70.18, pm_main_deg=87.3, crossing_az_mhz=109.23, pm_az_deg=71.71, crossing_boostn_mhz=142.68, pm_boostn_deg=62.8, crossing_boostp_mhz=139.27, pm_boostp_deg=59.77, ratio_boostn_main=2.03, ratio_boostp_main=1.98
+    stab x_ff_hot_vdd_low gain=1: crossing_main_mhz=54.06, pm_main_deg=86.31, crossing_az_mhz=68.49, pm_az_deg=68.87, crossing_boostn_mhz=107.65, pm_boostn_deg=67.81, crossing_boostp_mhz=98.09, pm_boostp_deg=62.46, ratio_boostn_main=1.99, ratio_boostp_main=1.81
+    stab x_ss_hot_bcs gain=1: crossing_main_mhz=52.22, pm_main_deg=86.21, crossing_az_mhz=79.59, pm_az_deg=66.75, crossing_boostn_mhz=105.91, pm_boostn_deg=67.18, crossing_boostp_mhz=93.04, pm_boostp_deg=62.83, ratio_boostn_main=2.03, ratio_boostp_main=1.78
+    stab x_ss_cold_vpix_high gain=2: crossing_main_mhz=47.98, pm_main_deg=91.68, crossing_az_mhz=117.94, pm_az_deg=65.1, crossing_boostn_mhz=136.2, pm_boostn_deg=63.29, crossing_boostp_mhz=123.8, pm_boostp_deg=61.18, ratio_boostn_main=2.84, ratio_boostp_main=2.58
+    stab x_ff_cold gain=2: crossing_main_mhz=50.8, pm_main_deg=89.98, crossing_az_mhz=136.95, pm_az_deg=59.02, crossing_boostn_mhz=139.16, pm_boostn_deg=64.16, crossing_boostp_mhz=139.14, pm_boostp_deg=60.06, ratio_boostn_main=2.74, ratio_boostp_main=2.74
+    stab x_ff_hot_vdd_low gain=2: crossing_main_mhz=39.43, pm_main_deg=88.57, crossing_az_mhz=82.51, pm_az_deg=60.57, crossing_boostn_mhz=104.95, pm_boostn_deg=69.22, crossing_boostp_mhz=97.95, pm_boostp_deg=62.78, ratio_boostn_main=2.66, ratio_boostp_main=2.48
+    stab x_ss_hot_bcs gain=2: crossing_main_mhz=38.13, pm_main_deg=88.56, crossing_az_mhz=92.99, pm_az_deg=55.52, crossing_boostn_mhz=103.3, pm_boostn_deg=68.6, crossing_boostp_mhz=92.89, pm_boostp_deg=63.19, ratio_boostn_main=2.71, ratio_boostp_main=2.44
+    stab x_ss_cold_vpix_high gain=8: crossing_main_mhz=18.24, pm_main_deg=92.88, crossing_az_mhz=145.73, pm_az_deg=51.43, crossing_boostn_mhz=130.6, pm_boostn_deg=66.35, crossing_boostp_mhz=123.75, pm_boostp_deg=61.88, ratio_boostn_main=7.16, ratio_boostp_main=6.79
+    stab x_ff_cold gain=8: crossing_main_mhz=18.96, pm_main_deg=91.64, crossing_az_mhz=171.28, pm_az_deg=46.79, crossing_boostn_mhz=133.33, pm_boostn_deg=67.31, crossing_boostp_mhz=139.27, pm_boostp_deg=60.58, ratio_boostn_main=7.03, ratio_boostp_main=7.35
+    stab x_ff_hot_vdd_low gain=8: crossing_main_mhz=15.03, pm_main_deg=90.62, crossing_az_mhz=101.06, pm_az_deg=53.94, crossing_boostn_mhz=100.61, pm_boostn_deg=72.41, crossing_boostp_mhz=97.99, pm_boostp_deg=63.38, ratio_boostn_main=6.69, ratio_boostp_main=6.52
+    stab x_ss_hot_bcs gain=8: crossing_main_mhz=14.57, pm_main_deg=90.73, crossing_az_mhz=112.25, pm_az_deg=44.69, crossing_boostn_mhz=99.13, pm_boostn_deg=71.76, crossing_boostp_mhz=92.93, pm_boostp_deg=63.85, ratio_boostn_main=6.8, ratio_boostp_main=6.38
+    row pm_main, met on the schematic: 90.1 deg (at least 60) at x_ff_hot_vdd_low; 4 values from 90.1 to 93.09
+    row pm_autozero, met on the schematic: 48.45 deg (at least 45) at x_ss_hot_bcs; 4 values from 48.45 to 56.48
+    row pm_boost_ncascode, met on the schematic: 64.91 deg (at least 55) at x_ss_cold_vpix_high; 4 values from 64.91 to 70.92
+    row pm_boost_pcascode, met on the schematic: 60.36 deg (at least 55) at x_ff_cold; 4 values from 60.36 to 63.57
+    row pm_main_x1, met on the schematic: 86.21 deg (at least 60) at x_ss_hot_bcs gain=1; 4 values from 86.21 to 88.8
+    row pm_main_x2, met on the schematic: 88.56 deg (at least 60) at x_ss_hot_bcs gain=2; 4 values from 88.56 to 91.68
+    row pm_main_x8, met on the schematic: 90.62 deg (at least 60) at x_ff_hot_vdd_low gain=8; 4 values from 90.62 to 92.88
+    Not a sign-off. Schematic of lv_inv, lv_nand2, lv_nor3, lv_delay, tgate and 6 more; runs in build/record/crossings/stab/spec
 
 ## startup
 
-    startup x_ss_cold_vpix_high: t90=9e-07, tready=1.0166e-06, ready_us=0.11659
-    startup x_ff_cold: t90=9e-07, tready=1.0111e-06, ready_us=0.11108
-    startup x_ff_hot_vdd_low: t90=9e-07, tready=1.0339e-06, ready_us=0.13391
-    startup x_ss_hot_bcs: t90=9e-07, tready=1.0387e-06, ready_us=0.13873
-    row startup, met on the schematic: 0.138732 us (at most 5) at x_ss_hot_bcs; 4 values from 0.11108 to 0.13873
-    Not a sign-off. Schematic of bias, lv_inv, lv_delay, lv_nand2, level_shifter and 2 more; runs in build/record/crossings/startup/spec
+    startup x_ss_cold_vpix_high: t90=9e-07, tready=1.0142e-06, ready_us=0.11418
+    startup x_ff_cold: t90=9e-07, tready=1.0091e-06, ready_us=0.10908
+    startup x_ff_hot_vdd_low: t90=9e-07, tready=1.0323e-06, ready_us=0.13227
+    startup x_ss_hot_bcs: t90=9e-07, tready=1.0369e-06, ready_us=0.13688
+    row startup, met on the schematic: 0.13688 us (at most 5) at x_ss_hot_bcs; 4 values from 0.10908 to 0.13688
+    Not a sign-off. Schematic of bias, cds_switches; runs in build/record/crossings/startup/spec
 
 ## offset
 
-    offset x_ss_cold_vpix_high mismatch: held_v=0.39934..0.40087(sigma 0.000349), vref_v=0.4, offset_mv=-0.1649..0.21855(sigma 0.0873)
-    offset x_ff_cold mismatch: held_v=0.39862..0.40086(sigma 0.000495), vref_v=0.4, offset_mv=-0.3447..0.21477(sigma 0.124)
-    offset x_ff_hot_vdd_low mismatch: held_v=0.39856..0.40046(sigma 0.000423), vref_v=0.4, offset_mv=-0.36092..0.1159(sigma 0.106)
-    offset x_ss_hot_bcs mismatch: held_v=0.39906..0.40068(sigma 0.000361), vref_v=0.4, offset_mv=-0.23412..0.169(sigma 0.0903)
-    row offset, met on the schematic: -0.4537364 mV (at least -1.5, at most 1.5) at x_ff_hot_vdd_low, 3sigma of 30 samples; 8 values from -0.45374 to 0.30228
-    row offset_extremes, met on the schematic: -0.4537364 mV (at least -1.5, at most 1.5) at x_ff_hot_vdd_low, 3sigma of 30 samples; 8 values from -0.45374 to 0.30228
-    Not a sign-off. Schematic of bias, lv_inv, lv_delay, lv_nand2, level_shifter and 2 more; runs in build/record/crossings/offset/spec
+    offset x_ss_cold_vpix_high mismatch: held_v=0.40002..0.40129(sigma 0.000348), vref_v=0.4, gain_v=4, offset_mv=0.00475..0.32125(sigma 0.0869)
+    offset x_ff_cold mismatch: held_v=0.39975..0.4015(sigma 0.000489), vref_v=0.4, gain_v=4, offset_mv=-0.061425..0.37622(sigma 0.122)
+    offset x_ff_hot_vdd_low mismatch: held_v=0.39959..0.40111(sigma 0.000406), vref_v=0.4, gain_v=4, offset_mv=-0.10368..0.27708(sigma 0.102)
+    offset x_ss_hot_bcs mismatch: held_v=0.39987..0.40116(sigma 0.000346), vref_v=0.4, gain_v=4, offset_mv=-0.032625..0.29015(sigma 0.0865)
+    offset x_ss_cold_vpix_high gain=1 mismatch: held_v=0.39956..0.40046(sigma 0.000222), vref_v=0.4, gain_v=1, offset_mv=-0.4447..0.4551(sigma 0.222)
+    offset x_ff_cold gain=1 mismatch: held_v=0.39922..0.40048(sigma 0.000326), vref_v=0.4, gain_v=1, offset_mv=-0.7841..0.4837(sigma 0.326)
+    offset x_ff_hot_vdd_low gain=1 mismatch: held_v=0.39945..0.40057(sigma 0.000285), vref_v=0.4, gain_v=1, offset_mv=-0.5539..0.5652(sigma 0.285)
+    offset x_ss_hot_bcs gain=1 mismatch: held_v=0.39968..0.40061(sigma 0.000233), vref_v=0.4, gain_v=1, offset_mv=-0.3222..0.6114(sigma 0.233)
+    offset x_ss_cold_vpix_high gain=8 mismatch: held_v=0.39955..0.40224(sigma 0.000625), vref_v=0.4, gain_v=8, offset_mv=-0.056162..0.28054(sigma 0.0782)
+    offset x_ff_cold gain=8 mismatch: held_v=0.39902..0.40273(sigma 0.000864), vref_v=0.4, gain_v=8, offset_mv=-0.12284..0.34092(sigma 0.108)
+    offset x_ff_hot_vdd_low gain=8 mismatch: held_v=0.3988..0.40185(sigma 0.000698), vref_v=0.4, gain_v=8, offset_mv=-0.15027..0.2312(sigma 0.0872)
+    offset x_ss_hot_bcs gain=8 mismatch: held_v=0.39924..0.40189(sigma 0.000607), vref_v=0.4, gain_v=8, offset_mv=-0.095412..0.23569(sigma 0.0759)
+    row offset, met on the schematic: 0.4997973 mV (at least -1.5, at most 1.5) at x_ff_cold, 3sigma of 30 samples; 8 values from -0.23555 to 0.4998
+    row offset_x1, met on the schematic: -1.010694 mV (at least -1.5, at most 1.5) at x_ff_cold gain=1, 3sigma of 30 samples; 8 values from -1.0107 to 0.9814
+    row offset_x8, met on the schematic: 0.4407075 mV (at least -1.5, at most 1.5) at x_ff_cold gain=8, 3sigma of 30 samples; 8 values from -0.22055 to 0.44071
+    row offset_extremes, met on the schematic: 0.4997973 mV (at least -1.5, at most 1.5) at x_ff_cold, 3sigma of 30 samples; 8 values from -0.23555 to 0.4998
+    Not a sign-off. Schematic of bias, cds_switches; runs in build/record/crossings/offset/spec
 
 ## channel
 
-    channel x_ss_cold_vpix_high: trel=2.0405e-06..4.6407e-06, thold=2.8007e-06..5.4004e-06, ttx=2.5005e-06..5.1005e-06, colrel=1.3417..1.394, colhold=1.2392..1.3924, heldv=0.40632..0.81039, vrefv=0.4, heldedge=0.40635..0.81037, e_vdd=-3.8856e-10, e_vpix=-4.2387e-11, dark_mv=1.559, half_mv=51.184, full_mv=102.57, err_mv=0.16845, power_uw=152.71, recover_ns=218.27
-    channel x_ff_cold: trel=2.0406e-06..4.6406e-06, thold=2.8005e-06..5.4005e-06, ttx=2.5005e-06..5.1005e-06, colrel=1.6267..1.68, colhold=1.5231..1.6791, heldv=0.40641..0.81753, vrefv=0.4, heldedge=0.40687..0.81759, e_vdd=-4.3059e-10, e_vpix=-4.8655e-11, dark_mv=0.919, half_mv=50.99, full_mv=103.62, err_mv=0.80778, power_uw=184.03, recover_ns=196.34
-    channel x_ff_hot_vdd_low: trel=2.0406e-06..4.6406e-06, thold=2.8005e-06..5.4005e-06, ttx=2.5006e-06..5.1005e-06, colrel=1.077..1.0973, colhold=0.97807..1.0886, heldv=0.4078..0.79547, vrefv=0.4, heldedge=0.40824..0.79554, e_vdd=-4.2157e-10, e_vpix=-4.5828e-11, dark_mv=2.097, half_mv=48.478, full_mv=98.959, err_mv=0.1466, power_uw=158.48, recover_ns=245.66
-    channel x_ss_hot_bcs: trel=2.0405e-06..4.6405e-06, thold=2.8005e-06..5.4005e-06, ttx=2.5005e-06..5.1005e-06, colrel=0.87709..0.89106, colhold=0.78313..0.87512, heldv=0.40766..0.78595, vrefv=0.4, heldedge=0.40778..0.78596, e_vdd=-3.9661e-10, e_vpix=-4.2057e-11, dark_mv=1.9622, half_mv=47.749, full_mv=96.538, err_mv=0.051, power_uw=148.28, recover_ns=253.19
-    row function_typical, met on the schematic: 0.807775 mV (at most 2) at x_ff_cold; 4 values from 0.051 to 0.80778
-    row function, met on the schematic: 0.807775 mV (at most 2) at x_ff_cold; 4 values from 0.051 to 0.80778
-    row power, missed on the schematic: 184.025 uW (at most 180) at x_ff_cold; 4 values from 148.28 to 184.03, 1 outside
+    channel x_ss_cold_vpix_high: trel=2.0406e-06..9.8406e-06, thold=2.8006e-06..1.0601e-05, ttx=2.5006e-06..1.0301e-05, ttxrise=2.3007e-06..1.01e-05, colrel=1.2779..1.4027, colhold=0.90574..1.4012, heldv=0.40672..1.0869, vrefv=0.4, heldedge=0.40637..1.0866, quiet=0.14768..1.0038, after=0.14051..1.004, edge=0.14768..1.0038, e_vdd=-4.1889e-10, e_vpix=-4.238e-11, dark_mv=1.558, half_mv=51.173, full_mv=102.51, err_mv=0.26793, power_uw=161.57, recover_ns=200.38, err_modes_mv=0.562, e_row=-1.4116e-10..-1.3637e-10, e_rowpix=-1.4202e-11..-1.3987e-11, power_x8_uw=158.91, power_x2_uw=161.94, power_x1_uw=162.52
+    channel x_ff_cold: trel=2.0406e-06..9.8405e-06, thold=2.8005e-06..1.06e-05, ttx=2.5006e-06..1.0301e-05, ttxrise=2.3006e-06..1.0101e-05, colrel=1.4767..1.6886, colhold=1.0918..1.6876, heldv=0.40707..1.1944, vrefv=0.4, heldedge=0.40691..1.1943, quiet=0.15001..1.0887, after=0.14367..1.0899, edge=0.15001..1.0887, e_vdd=-4.7115e-10, e_vpix=-4.8649e-11, dark_mv=1.044, half_mv=51.062, full_mv=103.97, err_mv=0.8122, power_uw=197.12, recover_ns=174.03, err_modes_mv=1.267, e_row=-1.5862e-10..-1.5362e-10, e_rowpix=-1.6239e-11..-1.6056e-11, power_x8_uw=193.87, power_x2_uw=197.49, power_x1_uw=198.2
+    channel x_ff_hot_vdd_low: trel=2.0405e-06..9.8405e-06, thold=2.8006e-06..1.0601e-05, ttx=2.5005e-06..1.0301e-05, ttxrise=2.3005e-06..1.01e-05, colrel=1.0696..1.1003, colhold=0.71329..1.0927, heldv=0.40853..1.0897, vrefv=0.4..0.4, heldedge=0.40832..1.0897, quiet=0.22681..0.90968, after=0.20563..0.91399, edge=0.22681..0.90968, e_vdd=-4.5861e-10, e_vpix=-4.5819e-11, dark_mv=2.103, half_mv=48.602, full_mv=99.093, err_mv=0.061825, power_uw=169.3, recover_ns=224.01, err_modes_mv=0.3956, e_row=-1.5439e-10..-1.4823e-10, e_rowpix=-1.5367e-11..-1.5105e-11, power_x8_uw=165.45, power_x2_uw=170, power_x1_uw=170.25
+    channel x_ss_hot_bcs: trel=2.0407e-06..9.8405e-06, thold=2.8007e-06..1.0601e-05, ttx=2.5006e-06..1.03e-05, ttxrise=2.3006e-06..1.01e-05, colrel=0.87546..0.89185, colhold=0.53281..0.87652, heldv=0.40823..1.0605, vrefv=0.4, heldedge=0.40787..1.0602, quiet=0.22762..0.94454, after=0.21006..0.94495, edge=0.22762..0.94454, e_vdd=-4.2796e-10, e_vpix=-4.2046e-11, dark_mv=1.9743, half_mv=47.787, full_mv=96.69, err_mv=0.1404, power_uw=157.44, recover_ns=233.22, err_modes_mv=0.4375, e_row=-1.4421e-10..-1.4009e-10, e_rowpix=-1.4092e-11..-1.3841e-11, power_x8_uw=155.37, power_x2_uw=158.12, power_x1_uw=158.4
+    row function_typical, met on the schematic: 0.8122 mV (at most 2) at x_ff_cold; 4 values from 0.061825 to 0.8122
+    row function, met on the schematic: 0.8122 mV (at most 2) at x_ff_cold; 4 values from 0.061825 to 0.8122
+    row power, missed on the schematic: 197.124 uW (at most 180) at x_ff_cold; 4 values from 157.44 to 197.12, 1 outside
     (power is specified at tt only, so its crossing values are recorded and not judged)
-    row transfer_recovery, met on the schematic: 253.189 ns (at most 300) at x_ss_hot_bcs; 4 values from 196.34 to 253.19
-    Not a sign-off. Schematic of column_sink, bias, level_shifter, lv_inv, lv_delay and 3 more; runs in build/record/crossings/channel/spec
+    row function_modes, met on the schematic: 1.267 mV (at most 2) at x_ff_cold; 4 values from 0.3956 to 1.267
+    row power_x1, missed on the schematic: 198.203 uW (at most 180) at x_ff_cold; 4 values from 158.4 to 198.2, 1 outside
+    (power is specified at tt only, so its crossing values are recorded and not judged)
+    row power_x2, missed on the schematic: 197.493 uW (at most 180) at x_ff_cold; 4 values from 158.12 to 197.49, 1 outside
+    (power is specified at tt only, so its crossing values are recorded and not judged)
+    row power_x8, missed on the schematic: 193.865 uW (at most 180) at x_ff_cold; 4 values from 155.37 to 193.87, 1 outside
+    (power is specified at tt only, so its crossing values are recorded and not judged)
+    row transfer_recovery, met on the schematic: 233.224 ns (at most 300) at x_ss_hot_bcs; 4 values from 174.03 to 233.22
+    Not a sign-off. Schematic of column_sink, bias, level_shifter, cds_switches; runs in build/record/crossings/channel/spec
 
-0 failed runs or missed rows
+2 failed runs or missed rows

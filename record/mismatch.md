@@ -3,28 +3,55 @@
 
 ## typical
 
-    settle tt: before=0.40008, colbefore=1, after=0.80001, colafter=0.9, err60=1.0986e-05, tail=1.0925e-05, err60_uv=10.986, tail_uv=10.925, gain=3.9993, swing_mv=399.93
-    ota_dc tt: gain_db=84.277, boostn_headroom_mv=654.71, boostp_headroom_mv=513.01
-    offset tt mismatch: held_v=0.39881..0.40061(sigma 0.000401), vref_v=0.4, offset_mv=-0.2968..0.15197(sigma 0.1)
-    ota_dc tt mismatch: gain_db=82.484..84.986(sigma 0.573), boostn_headroom_mv=636.59..673.1(sigma 9.83), boostp_headroom_mv=463.97..536.67(sigma 17)
-    settle tt mismatch: before=0.39947..0.40062(sigma 0.000297), colbefore=1, after=0.79898..0.80174(sigma 0.000598), colafter=0.9, err60=1.0452e-05..1.6209e-05(sigma 1.54e-06), tail=1.0379e-05..1.1617e-05(sigma 3.53e-07), err60_uv=10.452..16.209(sigma 1.54), tail_uv=10.379..11.617(sigma 0.353), gain=3.9873..4.0153(sigma 0.00574), swing_mv=398.73..401.53(sigma 0.574)
-    row settle_60ns, met on the schematic: 10.9863 uV (at most 200) at tt
-    row settle_tail, met on the schematic: 10.9251 uV (at most 40) at tt
-    row ota_gain, met on the schematic: 84.2772 dB (at least 80) at tt
-    row closed_loop_gain, met on the schematic: 3.99931 (at least 3.96, at most 4.04) at tt
-    row offset, met on the schematic: -0.381334 mV (at least -1.5, at most 1.5) at tt, 3sigma of 30 samples; 2 values from -0.38133 to 0.21946
-    row ota_gain_mismatch, met on the schematic: 82.4841 dB (at least 80) at tt sample 11; 30 values from 82.484 to 84.986
-    row settle_60ns_mismatch, met on the schematic: 16.2087 uV (at most 200) at tt sample 18; 30 values from 10.452 to 16.209
-    row closed_loop_gain_mismatch, met on the schematic: 4.01534 (at least 3.96, at most 4.04) at tt sample 8; 30 values from 3.9873 to 4.0153
-    row offset_extremes, met on the schematic: -0.381334 mV (at least -1.5, at most 1.5) at tt, 3sigma of 30 samples; 2 values from -0.38133 to 0.21946
-    Not a sign-off. Schematic of bias, boost_ncascode, boost_pcascode, lv_inv, lv_delay and 4 more; runs in build/record/mismatch/typical/spec
+    settle tt: before=0.40009, colbefore=1, after=0.79975, colafter=0.9, err60=3.9446e-05, err100=1.1245e-05, tail=1.0808e-05, err60_uv=39.446, err100_uv=11.245, tail_uv=10.808, gain=3.9966, swing_mv=399.66, t05_ns=48.795, t01_ns=59.795, level=0.18342..1.015, at10=0.18102..1.0148, at40=0.18352..1.015, at60=0.18344..1.015, at150=0.18342..1.015, slow_uv=1.107, slow_tau_ns=24, main_tau_ns=5.872, drift_uv_per_us=12.76, slow_rms_uv=0.0608, sum_leak_pa=-1.276
+    ota_dc tt: gain_db=85.387, boostn_headroom_mv=656.84, boostp_headroom_mv=493.43
+    offset tt mismatch: held_v=0.39972..0.40116(sigma 0.000387), vref_v=0.4, gain_v=4, offset_mv=-0.069575..0.28882(sigma 0.0967)
+    ota_dc tt mismatch: gain_db=83.847..86.357(sigma 0.671), boostn_headroom_mv=630.2..679.22(sigma 10.7), boostp_headroom_mv=455.28..519.71(sigma 18.6)
+    settle tt gain=1: before=0.40002, colbefore=1, after=0.80002, colafter=0.6, err60=7.4283e-06, err100=2.7682e-06, tail=2.6895e-06, err60_uv=7.4283, err100_uv=2.7682, tail_uv=2.6895, gain=0.99998, swing_mv=399.99, t05_ns=29.453, t01_ns=36.453, level=0.18342..1.015, at10=0.15733..1.0149, at40=0.18379..1.015, at60=0.18345..1.015, at150=0.18342..1.015, slow_uv=2.706, slow_tau_ns=8.062, main_tau_ns=2.06, drift_uv_per_us=3.193, slow_rms_uv=0.111, sum_leak_pa=-1.277
+    settle tt gain=2: before=0.40005, colbefore=1, after=0.79995, colafter=0.8, err60=8.5828e-06, err100=5.5755e-06, tail=5.3798e-06, err60_uv=8.5828, err100_uv=5.5755, tail_uv=5.3798, gain=1.9995, swing_mv=399.9, t05_ns=34.828, t01_ns=41.328, level=0.18342..1.015, at10=0.17949..1.0146, at40=0.18359..1.015, at60=0.18344..1.015, at150=0.18342..1.015, slow_uv=1.911, slow_tau_ns=6.965, main_tau_ns=3.124, drift_uv_per_us=6.344, slow_rms_uv=0.0612, sum_leak_pa=-1.269
+    settle tt gain=8: before=0.40017, colbefore=1, after=0.79938, colafter=0.95, err60=0.0012598, err100=4.0618e-05, tail=2.1766e-05, err60_uv=1259.8, err100_uv=40.618, tail_uv=21.766, gain=7.9842, swing_mv=399.21, t05_ns=78.062, t01_ns=100.06, level=0.18342..1.015, at10=0.1822..1.0149, at40=0.18343..1.015, at60=0.18344..1.015, at150=0.18342..1.015, slow_uv=10.87, slow_tau_ns=17.64, main_tau_ns=9.556, drift_uv_per_us=25.57, slow_rms_uv=0.536, sum_leak_pa=-1.279
+    offset tt gain=1 mismatch: held_v=0.39937..0.40044(sigma 0.000275), vref_v=0.4, gain_v=1, offset_mv=-0.6277..0.4381(sigma 0.275)
+    offset tt gain=8 mismatch: held_v=0.3992..0.40203(sigma 0.000663), vref_v=0.4, gain_v=8, offset_mv=-0.099687..0.25375(sigma 0.0829)
+    settle tt mismatch: before=0.39926..0.40079(sigma 0.000329), colbefore=1, after=0.79845..0.80092(sigma 0.000642), colafter=0.9, err60=3.1194e-05..4.9004e-05(sigma 4.82e-06), err100=1.0351e-05..1.2456e-05(sigma 4.18e-07), tail=1.0062e-05..1.1936e-05(sigma 3.73e-07), err60_uv=31.194..49.004(sigma 4.82), err100_uv=10.351..12.456(sigma 0.418), tail_uv=10.062..11.936(sigma 0.373), gain=3.9861..4.0068(sigma 0.00558), swing_mv=398.61..400.68(sigma 0.558), t05_ns=47.255..50.309(sigma 0.868), t01_ns=57.796..61.862(sigma 1.08), level=0.16926..1.0239(sigma 0.258), at10=0.16677..1.0237(sigma 0.259), at40=0.16936..1.0239(sigma 0.258), at60=0.16928..1.0239(sigma 0.258), at150=0.16926..1.0239(sigma 0.258), slow_uv=0.5241..2.701(sigma 0.424), slow_tau_ns=19.57..33.4(sigma 3.72), main_tau_ns=5.673..6.121(sigma 0.12), drift_uv_per_us=11.9..14.08(sigma 0.433), slow_rms_uv=0.0307..0.174(sigma 0.0332), sum_leak_pa=-1.408..-1.19(sigma 0.0433)
+    row settle_60ns, met on the schematic: 39.4462 uV (at most 200) at tt
+    row settle_tail, met on the schematic: 10.8078 uV (at most 40) at tt
+    row ota_gain, met on the schematic: 85.3871 dB (at least 80) at tt
+    row closed_loop_gain, met on the schematic: 3.99658 (at least 3.96, at most 4.04) at tt
+    row offset, met on the schematic: 0.3864102 mV (at least -1.5, at most 1.5) at tt, 3sigma of 30 samples; 2 values from -0.19391 to 0.38641
+    row ota_gain_mismatch_ss_hot, met on the schematic: 83.8474 dB (at least 80) at tt sample 13; 30 values from 83.847 to 86.357
+    row closed_loop_gain_x1, met on the schematic: 0.999979 (at least 0.99, at most 1.01) at tt gain=1
+    row closed_loop_gain_x2, met on the schematic: 1.99952 (at least 1.98, at most 2.02) at tt gain=2
+    row closed_loop_gain_x8, met on the schematic: 7.98419 (at least 7.92, at most 8.08) at tt gain=8
+    row settle_60ns_x1, met on the schematic: 7.42825 uV (at most 200) at tt gain=1
+    row settle_60ns_x2, met on the schematic: 8.58284 uV (at most 200) at tt gain=2
+    row settle_100ns_x8, met on the schematic: 40.6176 uV (at most 200) at tt gain=8
+    row settle_60ns_x8, missed on the schematic: 1259.8 uV (at most 200) at tt gain=8
+    row settle_tail_x1, met on the schematic: 2.68948 uV (at most 40) at tt gain=1
+    row settle_tail_x2, met on the schematic: 5.3798 uV (at most 40) at tt gain=2
+    row settle_tail_x8, met on the schematic: 21.766 uV (at most 80) at tt gain=8
+    row slow_part_x1, met on the schematic: 2.706 uV (at most 20) at tt gain=1
+    row slow_part, met on the schematic: 1.107 uV (at most 20) at tt
+    row slow_part_x8, met on the schematic: 10.87 uV (at most 20) at tt gain=8
+    row offset_x1, met on the schematic: 0.835977 mV (at least -1.5, at most 1.5) at tt gain=1, 3sigma of 30 samples; 2 values from -0.816 to 0.83598
+    row offset_x8, met on the schematic: 0.3254655 mV (at least -1.5, at most 1.5) at tt gain=8, 3sigma of 30 samples; 2 values from -0.17198 to 0.32547
+    row ota_gain_mismatch, met on the schematic: 83.8474 dB (at least 80) at tt sample 13; 30 values from 83.847 to 86.357
+    row settle_60ns_mismatch, met on the schematic: 49.0044 uV (at most 200) at tt sample 11; 30 values from 31.194 to 49.004
+    row closed_loop_gain_mismatch, met on the schematic: 3.98607 (at least 3.96, at most 4.04) at tt sample 1; 30 values from 3.9861 to 4.0068
+    row offset_extremes, met on the schematic: 0.3864102 mV (at least -1.5, at most 1.5) at tt, 3sigma of 30 samples; 2 values from -0.19391 to 0.38641
+    Not a sign-off. Schematic of bias, boost_ncascode, boost_pcascode, cds_switches; runs in build/record/mismatch/typical/spec
 
 ## extremes
 
-    offset ss_cold mismatch: held_v=0.39934..0.40072(sigma 0.000314), vref_v=0.4, offset_mv=-0.16557..0.18083(sigma 0.0785)
-    offset ff_hot mismatch: held_v=0.39813..0.40042(sigma 0.000503), vref_v=0.4, offset_mv=-0.46832..0.104(sigma 0.126)
-    row offset, met on the schematic: -0.5709954 mV (at least -1.5, at most 1.5) at ff_hot, 3sigma of 30 samples; 4 values from -0.571 to 0.2364
-    row offset_extremes, met on the schematic: -0.5709954 mV (at least -1.5, at most 1.5) at ff_hot, 3sigma of 30 samples; 4 values from -0.571 to 0.2364
-    Not a sign-off. Schematic of bias, lv_inv, lv_delay, lv_nand2, level_shifter and 2 more; runs in build/record/mismatch/extremes/spec
+    offset ss_cold mismatch: held_v=0.39997..0.40109(sigma 0.000296), vref_v=0.4, gain_v=4, offset_mv=-0.006325..0.2724(sigma 0.074)
+    offset ff_hot mismatch: held_v=0.39944..0.40123(sigma 0.000498), vref_v=0.4, gain_v=4, offset_mv=-0.14078..0.30747(sigma 0.125)
+    offset ss_cold gain=1 mismatch: held_v=0.39957..0.40046(sigma 0.000219), vref_v=0.4, gain_v=1, offset_mv=-0.4273..0.46(sigma 0.219)
+    offset ff_hot gain=1 mismatch: held_v=0.3992..0.40055(sigma 0.00034), vref_v=0.4, gain_v=1, offset_mv=-0.7987..0.5506(sigma 0.34)
+    offset ss_cold gain=8 mismatch: held_v=0.39973..0.40183(sigma 0.000497), vref_v=0.4, gain_v=8, offset_mv=-0.034175..0.22892(sigma 0.0621)
+    offset ff_hot gain=8 mismatch: held_v=0.39843..0.40219(sigma 0.000869), vref_v=0.4, gain_v=8, offset_mv=-0.1968..0.2742(sigma 0.109)
+    row offset, met on the schematic: 0.4336189 mV (at least -1.5, at most 1.5) at ff_hot, 3sigma of 30 samples; 4 values from -0.31375 to 0.43362
+    row offset_x1, met on the schematic: -1.023361 mV (at least -1.5, at most 1.5) at ff_hot gain=1, 3sigma of 30 samples; 4 values from -1.0234 to 1.0165
+    row offset_x8, met on the schematic: 0.3738806 mV (at least -1.5, at most 1.5) at ff_hot gain=8, 3sigma of 30 samples; 4 values from -0.27766 to 0.37388
+    row offset_extremes, met on the schematic: 0.4336189 mV (at least -1.5, at most 1.5) at ff_hot, 3sigma of 30 samples; 4 values from -0.31375 to 0.43362
+    Not a sign-off. Schematic of bias, cds_switches; runs in build/record/mismatch/extremes/spec
 
-0 failed runs or missed rows
+1 failed runs or missed rows
