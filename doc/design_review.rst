@@ -168,10 +168,10 @@ the case that failed, the fix, and the run that covers it.
        devices.
      - M1 10 by 0.25 um, M2 24 by 0.7 um, M4 1 um long; the booster loads and fold sinks mirror
        from diodes of their own length (vbpl, vbns).
-     - ota_dc: 80.56 to 85.58 dB on the extracted OTA at the four corners, 80.56 to 86.91 at the
-       crossings; the sizing record reads 81.6 dB at the fast hot low-supply crossing. The 81 dB aim
-       is missed at ss_hot on the real bias (80.56), and M1 and M2 reach 39 and 37 mV against 40
-       (pending under sizing-targets).
+     - ota_dc: 81.79 to 86.73 dB on the extracted OTA at the four corners, 81.23 to 87.62 at the
+       crossings. The 81 dB aim at ss_hot on the real bias was missed (80.56) until the gain repair
+       of the review of the signed-off revision, and M1 and M2's 40 mV margins stay open under
+       sizing-targets.
    * - 3
      - The channel bench's photodiode swung the column by 12 to 99 mV at full scale over the corners
        and crossings, because an ideal switch reset it above the transfer barrier.
@@ -218,7 +218,7 @@ Second round of the design review
        on the extracted OTA and 2.1 on the schematic view.
      - The sizing record (fold poles 1.62 to 2.23 times the node pole), pm_boost_ncascode (64.9 to
        70.9) and pm_boost_pcascode (61.6 to 63.5) on the extracted cells at the four corners, and
-       56.1 at the fast cold crossing in the crossing record.
+       60.4 (pm_boost_pcascode) at the fast cold crossing in the crossing record.
    * - R12
      - Shorter load devices bought 11% of booster bandwidth and cost the gain row (76 to 79.7 dB at
        ss_hot).

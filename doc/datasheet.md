@@ -2,7 +2,8 @@
 # Column readout channel for SG13G2
 
 The channel reads one 4T pixel onto a 0.5 pF column line and holds the difference between the
-pixel's reset and signal levels, times four, on a 200 fF load for the column ADC. It runs from a
+pixel's reset and signal levels, times four, on a 200 fF load for the column ADC. Gains of 1, 2 and
+8 are selected by a static input of the sequencer. It runs from a
 1.2 V readout supply and a 3.3 V pixel supply on the IHP SG13G2 process. The amplifier is an
 auto-zeroed capacitive stage (400 fF in, 100 fF feedback) around a single-ended gain-boosted cascode
 OTA. Each booster's unity-gain frequency is placed at 0.30 to 0.35 of the cascode-node pole that it
@@ -16,11 +17,13 @@ full scale 60 ns after the step.
 ```
  vpix 3.3 V                     vdd 1.2 V
    |                              |
- [pixel]--col--+--[cin 4x100f]--sum--+--[ota]--out--[hold]--held (200 fF, ADC)
-   rst tx sel  |                     |    |      |
-   (shifters)  [column_sink]         +--[az]-----+
-               0.5 pF column         +-[cf 100f]-+--[fbrst]-- vref 0.4 V
- [bias] <- iref 5 uA          [sequencer] <- clk 50 MHz: rst tx sel az fb hold
+ [pixel]--col--+--[cin 8x50f]--sum--+--[ota]--out--[hold]--held (200 fF, ADC)
+   rst tx sel  |                    |    |      |
+   (shifters)  [column_sink]        +--[az]-----+
+               0.5 pF column        +-[cf a 50f]----+--fbp--[fb]--out
+                                    +-[gain sw]-[cf b, c, d 50f, 100f, 200f]-+
+                                                     fbp--[fbrst]-- vref 0.4 V
+ [bias] <- iref 5 uA       [sequencer] <- clk 50 MHz, gain_in[1:0]: rst tx sel az fb hold gain[1:0]
 ```
 
 | Block | Contents |
@@ -28,8 +31,9 @@ full scale 60 ns after the step.
 | pixel | reset, transfer, source follower and row select on sg13_hv, with a level shifter on each gate |
 | column_sink | cascoded 8 uA NMOS sink on sg13_hv, biased from vpix |
 | ota | gain-boosted cascode common-source stage on sg13_lv, with a PMOS-input booster on the NMOS cascode and an NMOS-input booster on the PMOS cascode (drawn) |
-| cds_caps | four 100 fF cap_cmim units of cin and one of cf in a 3 by 3 common-centroid array with corner dummies (drawn) |
-| cds | transmission-gate switches az, fbrst, fb and hold with their dummies and phase drivers |
+| cds_caps | eight 50 fF cap_cmim units of cin and cf groups a, b, c and d of one, one, two and four units, in a 4 by 4 common-centroid array inside a ring of dummies (drawn) |
+| cds_switches | transmission-gate switches az, fbrst, fb and hold with their dummies and phase drivers, and the static hv gain switches of groups b, c and d with their level shifters |
+| cds | cds_caps and cds_switches |
 | bias | mirror tree from the 5 uA reference for the OTA, the boosters and the sink |
 | sequencer | synthesisable row sequencer, 65 clocks of 20 ns a row |
 
@@ -47,9 +51,11 @@ full scale 60 ns after the step.
 | pd | analog | photodiode node of the pixel |
 | rst, tx, sel | logic input (vdd) | pixel reset, transfer and row select, shifted to vpix in the pixel |
 | az, fb, hold | logic input (vdd) | auto-zero, feedback and hold phases of the amplifier |
+| gain1, gain0 | logic input (vdd) | gain as its base-two logarithm, static within a row |
 
-The sequencer has the inputs clk (50 MHz) and rst_n (asynchronous, active low), and drives rst, tx,
-sel, az, fb and hold.
+The sequencer has the inputs clk (50 MHz), rst_n (asynchronous, active low) and gain_in[1:0], and
+drives rst, tx, sel, az, fb, hold and gain[1:0]. gain registers gain_in on the clock edge that opens
+each row's reset phase and resets to 10 (x4).
 
 ## Operating conditions
 
@@ -63,13 +69,40 @@ sel, az, fb and hold.
 | Clock | | 50 | | MHz |
 | Column capacitance | | 0.5 | | pF |
 | Hold load | | 200 | | fF |
-| Column swing, full scale | | 100 | | mV |
+| Column swing, full scale at x4 | | 100 | | mV |
 
 The hv devices that see the full vpix (the pixel's gates, the level shifters' cross-coupled PMOS and
 the az switch) carry up to 3.6 V at the top of the vpix range, while the SG13G2 Process
 Specification gives 3.3 V as the gate voltage of the thick-oxide devices. The channel is specified
 over the whole vpix range and is simulated there. Those devices use at least 0.6 um (NMOS) and
 0.5 um (PMOS).
+
+## Gain modes
+
+| Mode | gain[1:0] | Cf groups | Cf | Column full scale |
+|---|---|---|---|---|
+| x1 | 00 | a, b, c, d | 400 fF | 400 mV |
+| x2 | 01 | a, b, c | 200 fF | 200 mV |
+| x4 | 10 | a, b | 100 fF | 100 mV |
+| x8 | 11 | a | 50 fF | 50 mV |
+
+Every cf group's outer plate is on fbp, so the fb and fbrst switches and their timing are the same in
+every mode. Group a's inner plate is on the summing node, and the inner plates of b, c and d reach it
+through hv NMOS gain switches driven from vpix, whose gates move only in the reset phase while az
+holds the summing node. An unused group floats behind its off switch. The output range stays 0.4 to
+0.8 V, so the column's full scale falls as the gain rises, and an x8 row whose column swing is larger
+than 50 mV rails the output until the next auto-zero.
+
+The table gives the worst figure of each mode over the four corners in the extracted view, from the
+settle, stab and noise benches and the channel bench at tt. The offset is the worst mean and 3 sigma
+of the mismatch rows, which hold x1, x4 and x8.
+
+| Mode | Closed-loop gain | Settling to 0.05% (ns) | Settling to 0.01% (ns) | Tail (uV) | Main-loop margin (deg) | Booster crossings over the main one | Offset, mean and 3 sigma (mV) | Noise at the column (uV) | Power at tt (uW) |
+|---|---|---|---|---|---|---|---|---|---|
+| x1 | 0.9999 to 1 | 31.86 | 39.53 | 7.2216 | 86.47 | 1.8300 | -1.0234 | 720.1 | 176.3 |
+| x2 | 1.9994 to 1.9996 | 38.06 | 44.06 | 14.34 | 88.72 | 2.4800 | not run | 546.0 | 175.8 |
+| x4 | 3.9960 to 3.9968 | 54.15 | 72.42 | 28.62 | 90.17 | 3.7900 | 0.4336 | 462.3 | 175.3 |
+| x8 | 7.9820 to 7.9854 | 87.64 | 406.1 | 57.52 | 90.65 | 6.3700 | 0.3739 | 421.5 | 172.8 |
 
 ## Timing
 
@@ -88,7 +121,7 @@ hold, with local gaps of about 1 ns.
 
 ## Characteristics
 
-The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.14 V, 3.0 V, -20 C), ss_hot (1.14 V, 3.0 V, 85 C) and ff_hot (1.26 V, 3.6 V, 85 C). The figures come from two sign-off runs of this revision, `signoff run signoff/readout.toml` (extracted view, verdict PASS) and the same configuration with the schematic view (`make check` runs both; verdict PASS). A verdict of SIGNOFF OPEN means that every failed item is on the pending list, signoff/pending.
+The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.14 V, 3.0 V, -20 C), ss_hot (1.14 V, 3.0 V, 85 C) and ff_hot (1.26 V, 3.6 V, 85 C). The figures come from two sign-off runs of this revision, `signoff run signoff/readout.toml` (extracted view, verdict OPEN) and the same configuration with the schematic view (`make check` runs both; verdict PASS). A verdict of SIGNOFF OPEN means that every failed item is on the pending list, signoff/pending.
 
 Each figure names its view. In the extracted view, ota (with both boosters) and cds_caps are the
 netlists extracted from their layouts with wiring capacitance, and every other block is a schematic
@@ -100,63 +133,89 @@ slow and fast Liberty corners.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| Output error 60 ns after a full-scale column step, against its 1 us value | at most 200 uV | extracted | 10.99 | 5.9438 | 42.51 | 28.73 |
-| Output error 60 ns after a full-scale column step, against its 1 us value | at most 200 uV | schematic | 31.07 | 28.21 | 66.43 | 33.25 |
-| Largest output excursion from 150 ns to 1 us, against its 1 us value | at most 40 uV | extracted | 10.93 | 4.9643 | 3.3656 | 28.58 |
-| Largest output excursion from 150 ns to 1 us, against its 1 us value | at most 40 uV | schematic | 11.38 | 5.1352 | 3.4965 | 30.34 |
-| OTA open-loop DC gain, lowest over output 0.4 to 0.8 V | at least 80 dB | extracted | 84.28 | 85.58 | 80.56 | 81.40 |
-| OTA open-loop DC gain, lowest over output 0.4 to 0.8 V | at least 80 dB | schematic | 84.28 | 85.58 | 80.56 | 81.40 |
-| Closed-loop gain, settled output swing over column swing | 3.96 to 4.04 | extracted | 3.9993 | 3.9994 | 3.9986 | 3.9989 |
-| Closed-loop gain, settled output swing over column swing | 3.96 to 4.04 | schematic | 3.9989 | 3.9990 | 3.9982 | 3.9985 |
-| Phase margin of the main loop at its feedback factor | at least 60 deg | extracted | 91.95 | 94.12 | 91.82 | 90.30 |
-| Phase margin of the main loop at its feedback factor | at least 60 deg | schematic | 92.87 | 95.22 | 92.86 | 91.13 |
-| Phase margin in auto-zero | at least 45 deg | extracted | 52.40 | 53.27 | 53.44 | 59.77 |
-| Phase margin in auto-zero | at least 45 deg | schematic | 53.05 | 54.76 | 55.13 | 59.91 |
-| Phase margin of the booster loop around the NMOS cascode | at least 55 deg | extracted | 67.75 | 64.29 | 70.80 | 71.69 |
-| Phase margin of the booster loop around the NMOS cascode | at least 55 deg | schematic | 64.57 | 60.44 | 68.06 | 69.00 |
-| Phase margin of the booster loop around the PMOS cascode | at least 55 deg | extracted | 57.61 | 57.43 | 59.60 | 58.56 |
-| Phase margin of the booster loop around the PMOS cascode | at least 55 deg | schematic | 61.62 | 61.43 | 63.50 | 62.47 |
-| Time from the supplies at 90% until bias nets and output hold their final values | at most 5 us | extracted | 0.1211 | 0.1191 | 0.1387 | 0.1293 |
-| Time from the supplies at 90% until bias nets and output hold their final values | at most 5 us | schematic | 0.1225 | 0.1202 | 0.1404 | 0.1313 |
-| Whole channel, worst readout error referred to the column, typical corner | at most 2 mV | extracted | 0.0872 |  |  |  |
-| Whole channel, worst readout error referred to the column, typical corner | at most 2 mV | schematic | 0.1253 |  |  |  |
-| Whole channel, worst readout error referred to the column, every corner | at most 2 mV | extracted | 0.0872 | 0.1535 | 0.0759 | 0.2114 |
-| Whole channel, worst readout error referred to the column, every corner | at most 2 mV | schematic | 0.1253 | 0.2313 | 0.0952 | 0.1852 |
-| Power per column with pixel and sink, averaged over a row | at most 180 uW | extracted | 164.5 |  |  |  |
-| Power per column with pixel and sink, averaged over a row | at most 180 uW | schematic | 164.5 |  |  |  |
-| Model against transistors, settling error at 60 ns, share of full scale | at most 0.02 % | model, extracted | 0.00873 | 0.00602 | 0.00453 | 0.0132 |
-| Model against transistors, settling error at 60 ns, share of full scale | at most 0.02 % | model, schematic | 0.0045 | 0.00818 | 0.0024 | 0.0104 |
+| Output error 60 ns after a full-scale column step, against its 1 us value | at most 200 uV | extracted | 39.45 | 21.98 | 84.25 | 80.82 |
+| Output error 60 ns after a full-scale column step, against its 1 us value | at most 200 uV | schematic | 13.72 | 6.0546 | 11.07 | 35.37 |
+| Largest output excursion from 150 ns to 1 us, against its 1 us value | at most 40 uV | extracted | 10.81 | 4.9064 | 3.4218 | 28.62 |
+| Largest output excursion from 150 ns to 1 us, against its 1 us value | at most 40 uV | schematic | 11.74 | 5.3059 | 4.1524 | 31.39 |
+| OTA open-loop DC gain, lowest over output 0.4 to 0.8 V | at least 80 dB | extracted | 85.39 | 86.73 | 81.79 | 82.85 |
+| OTA open-loop DC gain, lowest over output 0.4 to 0.8 V | at least 80 dB | schematic | 85.39 | 86.73 | 81.79 | 82.84 |
+| Closed-loop gain, settled output swing over column swing | 3.96 to 4.04 | extracted | 3.9966 | 3.9968 | 3.9962 | 3.9960 |
+| Closed-loop gain, settled output swing over column swing | 3.96 to 4.04 | schematic | 3.9990 | 3.9991 | 3.9984 | 3.9987 |
+| Phase margin of the main loop at its feedback factor | at least 60 deg | extracted | 91.44 | 93.05 | 91.17 | 90.17 |
+| Phase margin of the main loop at its feedback factor | at least 60 deg | schematic | 92.44 | 94.51 | 92.33 | 90.98 |
+| Phase margin in auto-zero | at least 45 deg | extracted | 52.68 | 53.97 | 53.57 | 58.52 |
+| Phase margin in auto-zero | at least 45 deg | schematic | 54.04 | 56.51 | 56.16 | 58.64 |
+| Phase margin of the booster loop around the NMOS cascode | at least 55 deg | extracted | 67.89 | 64.90 | 70.11 | 70.91 |
+| Phase margin of the booster loop around the NMOS cascode | at least 55 deg | schematic | 60.36 | 56.81 | 62.99 | 63.73 |
+| Phase margin of the booster loop around the PMOS cascode | at least 55 deg | extracted | 61.80 | 61.57 | 63.50 | 62.44 |
+| Phase margin of the booster loop around the PMOS cascode | at least 55 deg | schematic | 65.85 | 65.64 | 67.32 | 66.32 |
+| Time from the supplies at 90% until bias nets and output hold their final values | at most 5 us | extracted | 0.1191 | 0.1173 | 0.1369 | 0.1282 |
+| Time from the supplies at 90% until bias nets and output hold their final values | at most 5 us | schematic | 0.1208 | 0.1188 | 0.1376 | 0.1294 |
+| Whole channel, worst readout error referred to the column, typical corner | at most 2 mV | extracted | 0.1539 |  |  |  |
+| Whole channel, worst readout error referred to the column, typical corner | at most 2 mV | schematic | 0.3157 |  |  |  |
+| Whole channel, worst readout error referred to the column, every corner | at most 2 mV | extracted | 0.1539 | 0.2539 | 0.1428 | 0.0513 |
+| Whole channel, worst readout error referred to the column, every corner | at most 2 mV | schematic | 0.3157 | 0.3713 | 0.2666 | 0.2266 |
+| Power per column with pixel and sink, averaged over a row | at most 180 uW | extracted | 175.3 |  |  |  |
+| Power per column with pixel and sink, averaged over a row | at most 180 uW | schematic | 175.3 |  |  |  |
+| Model against transistors, settling error at 60 ns, share of full scale | at most 0.02 % | model, extracted | 0.0005 | 0.00058 | 0.00061 | 0.00246 |
+| Model against transistors, settling error at 60 ns, share of full scale | at most 0.02 % | model, schematic | 0.00066 | 0.00043 | 0.00256 | 0.00115 |
 | Self-checking sequencer bench around the model, failed checks | at most 0 | RTL and model, extracted | 0 |  |  |  |
 | Self-checking sequencer bench around the model, failed checks | at most 0 | RTL and model, schematic | 0 |  |  |  |
 | Icarus reset test, outputs unknown after reset | at most 0 | RTL, extracted run | 0 |  |  |  |
 | Icarus reset test, outputs unknown after reset | at most 0 | RTL, schematic run | 0 |  |  |  |
 | Stock flow on sg13g2_stdcell, routing and DRC violations | at most 0 | routed sequencer, extracted run | 0 |  |  |  |
 | Stock flow on sg13g2_stdcell, routing and DRC violations | at most 0 | routed sequencer, schematic run | 0 |  |  |  |
-| Worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 ns | routed sequencer, extracted run | 0.11 |  |  |  |
-| Worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 ns | routed sequencer, schematic run | 0.11 |  |  |  |
-| Noise referred to the column line, an estimate from .noise (stretch) | at most 350 uV | extracted | 422.4 | 379.5 | 445.0 | 430.5 |
-| Noise referred to the column line, an estimate from .noise (stretch) | at most 350 uV | schematic | 422.8 | 379.6 | 440.7 | 424.5 |
-| INL over a ramp on the model, share of full scale (stretch) | at most 0.05 % | model, extracted | 0.000731 | 0.000254 | 0.000597 | 0.00161 |
-| INL over a ramp on the model, share of full scale (stretch) | at most 0.05 % | model, schematic | 0.000716 | 0.00025 | 0.000584 | 0.00158 |
-| Model output error 60 ns after a full-scale column step | at most 200 uV | model, extracted | 44.21 | 30.08 | 60.01 | 66.75 |
-| Model output error 60 ns after a full-scale column step | at most 200 uV | model, schematic | 49.13 | 4.4370 | 56.39 | 8.1260 |
-| Time from the transfer gate's fall until the held output stays within 200 uV of its hold value | at most 300 ns | extracted | 228.9 | 212.5 | 260.9 | 248.3 |
-| Time from the transfer gate's fall until the held output stays within 200 uV of its hold value | at most 300 ns | schematic | 202.5 | 187.2 | 243.9 | 222.2 |
+| Worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 ns | routed sequencer, extracted run | 0.148 |  |  |  |
+| Worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 ns | routed sequencer, schematic run | 0.148 |  |  |  |
+| Noise referred to the column line, an estimate from .noise (stretch) | at most 350 uV | extracted | 433.5 | 390.4 | 462.3 | 448.1 |
+| Noise referred to the column line, an estimate from .noise (stretch) | at most 350 uV | schematic | 437.1 | 393.2 | 461.0 | 446.2 |
+| INL over a ramp on the model, share of full scale (stretch) | at most 0.05 % | model, extracted | 0.000668 | 0.000178 | 0.000567 | 0.00142 |
+| INL over a ramp on the model, share of full scale (stretch) | at most 0.05 % | model, schematic | 0.000644 | 0.000176 | 0.000558 | 0.00137 |
+| Model output error 60 ns after a full-scale column step | at most 200 uV | model, extracted | 38.94 | 24.81 | 88.70 | 74.27 |
+| Model output error 60 ns after a full-scale column step | at most 200 uV | model, schematic | 16.45 | 7.9390 | 21.30 | 40.34 |
+| Time from the transfer gate's fall until the held output stays within 200 uV of its hold value | at most 300 ns | extracted | 209.1 | 194.2 | 248.4 | 230.0 |
+| Time from the transfer gate's fall until the held output stays within 200 uV of its hold value | at most 300 ns | schematic | 191.1 | 178.4 | 230.6 | 210.6 |
 | Dark read after a full-scale row less the dark read before it, at the column | -0.5 to 0.5 mV | extracted | -0.017 | 0.0139 | 0.046 | 0.023 |
 | Dark read after a full-scale row less the dark read before it, at the column | -0.5 to 0.5 mV | schematic | -0.017 | 0.0139 | 0.046 | 0.023 |
+| Closed-loop gain at x1, settled output swing over column swing | 0.99 to 1.01 | extracted | 1 | 1 | 0.9999 | 0.9999 |
+| Closed-loop gain at x2, settled output swing over column swing | 1.98 to 2.02 | extracted | 1.9995 | 1.9996 | 1.9994 | 1.9994 |
+| Closed-loop gain at x8, settled output swing over column swing | 7.92 to 8.08 | extracted | 7.9842 | 7.9854 | 7.9830 | 7.9820 |
+| Output error 60 ns after a full-scale column step at x1, against its 1 us value | at most 200 uV | extracted | 7.4283 | 3.5838 | 15.32 | 17.78 |
+| Output error 60 ns after a full-scale column step at x2, against its 1 us value | at most 200 uV | extracted | 8.5828 | 3.2260 | 9.2204 | 22.25 |
+| Output error 100 ns after a full-scale column step at x8, against its 1 us value | at most 200 uV | extracted | 40.62 | 18.49 | 65.66 | 103.3 |
+| Output error 60 ns after a full-scale column step at x8, against its 1 us value (stretch) (stretch) | at most 200 uV | extracted | 1259.8 | 780.5 | 2493.1 | 2041.4 |
+| Largest output excursion from 150 ns to 1 us at x1, against its 1 us value | at most 40 uV | extracted | 2.6895 | 1.2461 | 0.9205 | 7.2216 |
+| Largest output excursion from 150 ns to 1 us at x2, against its 1 us value | at most 40 uV | extracted | 5.3798 | 2.3777 | 1.7855 | 14.34 |
+| Largest output excursion from 150 ns to 1 us at x8, against its 1 us value | at most 80 uV | extracted | 21.77 | 10.06 | 7.3350 | 57.52 |
+| Slow part of the held output at x1, size of the slower fitted exponential 60 ns after the step | at most 20 uV | extracted | 2.7060 | 0 | 5.9660 | 2.4260 |
+| Slow part of the held output at x4, size of the slower fitted exponential 60 ns after the step | at most 20 uV | extracted | 1.1070 | 1.9250 | 0 | 0 |
+| Slow part of the held output at x8, size of the slower fitted exponential 60 ns after the step | at most 20 uV | extracted | 10.87 | 0 | 67.11 | 0.2133 |
+| Phase margin of the main loop at x1 | at least 60 deg | extracted | 87.65 | 88.66 | 87.48 | 86.47 |
+| Phase margin of the main loop at x2 | at least 60 deg | extracted | 90.05 | 91.56 | 89.70 | 88.72 |
+| Phase margin of the main loop at x8 | at least 60 deg | extracted | 91.61 | 92.88 | 91.45 | 90.65 |
+| Whole channel, worst readout error referred to the column in the x4 dark row after an x8 over-range row, an x2 half-scale row and an x1 full-scale row | at most 2 mV | extracted | 0.5223 | 0.5524 | 0.4364 | 0.4783 |
+| Power per column with pixel and sink over the x1 row | at most 180 uW | extracted | 176.3 |  |  |  |
+| Power per column with pixel and sink over the x2 row | at most 180 uW | extracted | 175.8 |  |  |  |
+| Power per column with pixel and sink over the x8 over-range row | at most 180 uW | extracted | 172.8 |  |  |  |
+| Noise referred to the column line at x1, an estimate from .noise (stretch) (stretch) | at most 350 uV | extracted | 660.6 | 600.3 | 720.1 | 714.7 |
+| Noise referred to the column line at x2, an estimate from .noise (stretch) (stretch) | at most 350 uV | extracted | 506.4 | 456.9 | 546.0 | 537.5 |
+| Noise referred to the column line at x8, an estimate from .noise (stretch) (stretch) | at most 350 uV | extracted | 398.6 | 359.8 | 421.5 | 400.8 |
 
 | Row over fixed-seed mismatch samples | Limit | View | Samples | Corners | Least | Greatest |
 |---|---|---|---|---|---|---|
-| Residual offset referred to the column line, no trim, mean and 3 sigma | -1.5 to 1.5 mV | extracted | 30 | tt | -0.3813 | 0.2195 |
-| Residual offset referred to the column line, no trim, mean and 3 sigma | -1.5 to 1.5 mV | schematic | 30 | tt | -0.4661 | 0.3876 |
-| OTA open-loop DC gain over output 0.4 to 0.8 V, each of 30 mismatch samples | at least 80 dB | extracted | 30 | tt | 82.48 | 84.99 |
-| OTA open-loop DC gain over output 0.4 to 0.8 V, each of 30 mismatch samples | at least 80 dB | schematic | 30 | tt | 82.33 | 85.06 |
-| Output error 60 ns after a full-scale column step, each of 30 mismatch samples | at most 200 uV | extracted | 30 | tt | 10.45 | 16.21 |
-| Output error 60 ns after a full-scale column step, each of 30 mismatch samples | at most 200 uV | schematic | 30 | tt | 25.61 | 44.73 |
-| Closed-loop gain, each of 30 mismatch samples | 3.96 to 4.04 | extracted | 30 | tt | 3.9873 | 4.0153 |
-| Closed-loop gain, each of 30 mismatch samples | 3.96 to 4.04 | schematic | 30 | tt | 3.9883 | 4.0107 |
-| Residual offset at the column, mean and 3 sigma of 30 samples, at the extreme corners | -1.5 to 1.5 mV | extracted | 30 | ff_hot, ss_cold | -0.571 | 0.2364 |
-| Residual offset at the column, mean and 3 sigma of 30 samples, at the extreme corners | -1.5 to 1.5 mV | schematic | 30 | ff_hot, ss_cold | -0.7559 | 0.3898 |
+| Residual offset referred to the column line, no trim, mean and 3 sigma | -1.5 to 1.5 mV | extracted | 30 | tt | -0.1939 | 0.3864 |
+| Residual offset referred to the column line, no trim, mean and 3 sigma | -1.5 to 1.5 mV | schematic | 30 | tt | -0.0503 | 0.5344 |
+| OTA open-loop DC gain over output 0.4 to 0.8 V, each of 30 mismatch samples | at least 80 dB | extracted | 30 | tt | 83.85 | 86.36 |
+| OTA open-loop DC gain over output 0.4 to 0.8 V, each of 30 mismatch samples | at least 80 dB | schematic | 30 | tt | 83.16 | 86.30 |
+| Output error 60 ns after a full-scale column step, each of 30 mismatch samples | at most 200 uV | extracted | 30 | tt | 31.19 | 49.00 |
+| Output error 60 ns after a full-scale column step, each of 30 mismatch samples | at most 200 uV | schematic | 30 | tt | 12.34 | 15.76 |
+| Closed-loop gain, each of 30 mismatch samples | 3.96 to 4.04 | extracted | 30 | tt | 3.9861 | 4.0068 |
+| Closed-loop gain, each of 30 mismatch samples | 3.96 to 4.04 | schematic | 30 | tt | 3.9888 | 4.0066 |
+| Residual offset at the column, mean and 3 sigma of 30 samples, at the extreme corners | -1.5 to 1.5 mV | extracted | 30 | ff_hot, ss_cold | -0.3138 | 0.4336 |
+| Residual offset at the column, mean and 3 sigma of 30 samples, at the extreme corners | -1.5 to 1.5 mV | schematic | 30 | ff_hot, ss_cold | -0.2163 | 0.5453 |
+| OTA open-loop DC gain over output 0.4 to 0.8 V, each of 30 mismatch samples at ss_hot | at least 80 dB | extracted | 30 | ss_hot | 81.01 | 82.15 |
+| Residual offset at the column at x1, mean and 3 sigma of 30 samples | -1.5 to 1.5 mV | extracted | 30 | ff_hot 3sigma of 30 samples, ss_cold 3sigma of 30 samples, tt 3sigma of 30 samples | -1.0234 | 1.0165 |
+| Residual offset at the column at x8, mean and 3 sigma of 30 samples | -1.5 to 1.5 mV | extracted | 30 | ff_hot 3sigma of 30 samples, ss_cold 3sigma of 30 samples, tt 3sigma of 30 samples | -0.2777 | 0.3739 |
 
 ## Real-number model
 
@@ -174,29 +233,32 @@ capacitor array for cin over cf.
 
 | Parameter, extracted view | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| OTA gain at out 0.4 V (dB) | 84.28 | 85.83 | 80.56 | 81.40 |
-| OTA gain at out 0.6 V (dB) | 85.58 | 86.62 | 82.10 | 83.28 |
-| OTA gain at out 0.8 V (dB) | 85.87 | 85.58 | 80.76 | 84.11 |
-| Gain-bandwidth (MHz) | 172.2 | 182.5 | 147.4 | 160.0 |
-| Feedback factor | 0.183 | 0.1845 | 0.1847 | 0.1812 |
-| Slow doublet, pole (MHz) | 8.0454 | 9.9400 | 9.4556 | 7.9600 |
-| Slow doublet, zero (MHz) | 8.0889 | 9.9960 | 9.5452 | 8.0173 |
-| Upper pair, zero (MHz) | 88.16 | 83.66 | 87.11 | 102.1 |
-| Upper pair, pole (MHz) | 136.1 | 142.2 | 141.1 | 160.0 |
-| Far pole (MHz) | 374.3 | 415.5 | 339.7 | 312.2 |
-| Slew rate, rising (V/us) | 60.79 | 59.47 | 58.03 | 62.47 |
-| Slew rate, falling (V/us) | 33.19 | 35.37 | 31.76 | 30.14 |
-| Residual offset at the column (mV) | -0.0723 | 0.00937 | -0.0644 | -0.1813 |
-| Auto-zero level (V) | 0.397 | 0.4785 | 0.4116 | 0.3053 |
-| cin over cf | 4.00089 | 4.00089 | 4.00089 | 4.00089 |
-| Hold switch time constant (ns) | 0.1336 | 0.3557 | 0.2518 | 0.0893 |
+| OTA gain at out 0.4 V (dB) | 85.39 | 86.77 | 81.90 | 82.85 |
+| OTA gain at out 0.6 V (dB) | 86.73 | 87.68 | 83.54 | 84.77 |
+| OTA gain at out 0.8 V (dB) | 86.98 | 86.73 | 81.79 | 85.57 |
+| Gain-bandwidth (MHz) | 157.8 | 167.5 | 135.1 | 146.3 |
+| Feedback factor | 0.1768 | 0.1787 | 0.1789 | 0.1744 |
+| Slow doublet, pole (MHz) | 58.73 | 59.43 | 49.98 | 46.93 |
+| Slow doublet, zero (MHz) | 64.36 | 71.53 | 63.38 | 50.64 |
+| Upper pair, zero (MHz) | 82.64 | 71.53 | 63.38 | 84.27 |
+| Upper pair, pole (MHz) | 204.8 | 217.0 | 184.9 | 193.4 |
+| Far pole (MHz) | 207.7 | 217.0 | 184.9 | 193.4 |
+| Slew rate, rising (V/us) | 55.52 | 54.03 | 52.74 | 56.59 |
+| Slew rate, falling (V/us) | 31.56 | 32.99 | 29.61 | 29.95 |
+| Residual offset at the column (mV) | 0.0703 | 0.1051 | 0.0726 | 0.0264 |
+| Auto-zero level (V) | 0.3976 | 0.4792 | 0.4119 | 0.3056 |
+| cin over cf | 3.99970 | 3.99970 | 3.99970 | 3.99970 |
+| Hold switch time constant (ns) | 0.1416 | 0.3767 | 0.2667 | 0.0946 |
 
-The loop gain at 1 kHz reads lower than the feedback factor times the OTA's gain (about 2400
-against 3000 to 3500 over the output range at tt in the model bench of the extracted run), which has not been traced, so the model
-takes the gain-bandwidth from the loop above ten times its dominant pole. After the step the
-transistors' held output also drifts by about 10 uV over the following microsecond at tt (the same
-run's settle overlay, the first figure below), which the model leaves out; the summing node's leakage
-(Design failures, 'Summing-node droop at the hot corners') is the likely cause.
+The loop gain at 1 kHz reads 1.6 to 2.9 dB under the feedback factor times ota_dc's gain in the
+model bench of the extracted run. The deck breaks the loop between the OTA's output and the cds
+output, so the 6.9 aF of drawn wiring between the OTA's input and output and M1's gate-drain
+capacitance through x stay closed as a local loop of about 0.3, which divides the measured loop
+gain (Design failures, 'Loop gain at 1 kHz under the OTA's gain times the feedback factor'). In the channel the same capacitances add about 8 aF
+to cf, so the model takes ota_dc's gain and the feedback factor at 2 MHz. After the step the
+transistors' held output drifts at the rate it had before the step, from the summing node's
+leakage (mostly M1's gate tunnelling, record/leakage.md). The model bench takes that current from
+the held output's slope before the step, and the model integrates it on the summing node.
 
 Two records too long for CI are made with the model at tt on the extracted view. A 1024-read ramp
 over the full range gives an INL of 0.000731% of full scale and a DNL of -0.00004 steps
@@ -207,16 +269,21 @@ three rows (record/fpn.md, `make fpn`). It holds offset and gain mismatch only.
 
 ## Sequencer
 
-The sequencer goes through the stock OpenROAD flow on ihp-sg13g2 at 50 MHz (flow bench of the extracted sign-off run). The routed block has 0 DRC errors from the detailed router, 0 antenna violations and 0 unrouted nets. With a 5% derate, the slack is slow setup 14.990, slow hold 0.334, fast setup 15.459, fast hold 0.110 ns, one corner at a time with its own Liberty, and the worst is at fast hold.
+The sequencer goes through the stock OpenROAD flow on ihp-sg13g2 at 50 MHz (flow bench of the extracted sign-off run). The routed block has 0 DRC errors from the detailed router, 0 antenna violations and 0 unrouted nets. With a 5% derate, the slack is slow setup 14.906, slow hold 0.427, fast setup 15.424, fast hold 0.148 ns, one corner at a time with its own Liberty, and the worst is at fast hold.
 
 ## Area
 
 | Cell | Area of the LVS-clean layout (um2) | Run |
 |---|---|---|
-| ota | 2435.2 | `signoff run signoff/ota.toml`, verdict PASS |
-| cds_caps | 1340.2 | `signoff run signoff/cds_caps.toml`, verdict PASS |
+| ota | 3544.0 | `signoff run signoff/ota.toml`, verdict PASS |
+| cds_caps | 6464.2 | `signoff run signoff/cds_caps.toml`, verdict PASS |
 
 ## Figures
+
+Settling after a full-scale column step in each gain mode, at tt in the extracted view (settle
+bench):
+
+![gain modes](plot_modes.png)
 
 Settling of the transistors and of the model after a full-scale column step, at tt in the extracted
 view (model bench):
