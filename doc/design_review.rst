@@ -380,7 +380,8 @@ asked for.
    * - 3
      - CI took 27.7 to 32.8 minutes and 147 CPU-minutes before the modes.
      - The means of R19.
-     - The README's CI times and its table of CPU-seconds by bench. @REPAIR3_STATE@
+     - The README's CI times and its table of CPU-seconds by bench.
+       The clean-clone run of this revision took 29.4 minutes and 159.5 CPU-minutes on 8 cores.
    * - 4
      - The drawn OTA's cell lost its wire estimates, so the schematic view ran without them.
      - cells/wires.sp, included by the schematic view alone.

@@ -205,13 +205,45 @@ line is its verdict, and only SIGNOFF PASS is signed off.
 | `make plots` | the datasheet's figures in doc/, drawn with gnuplot from the sign-off runs |
 | `make datasheet` | doc/datasheet.md and the results table of this file, from the sign-off runs |
 
-One bench at one corner runs with `signoff sim signoff/readout.toml BENCH --corner tt`. On a clean
-clone with 8 cores, `.ci/run` took 32.8 minutes with its installs, most of it in the two readout
-runs with their model benches, mismatch samples and planted faults. That is above the 30 minutes
-that CI aims at. In their latest runs `make crossings` took 10.4 minutes and `make mismatch` 17
-minutes on 4 cores each beside other runs, `make ramp` 14 minutes on one core, and `make fpn` about
-an hour on 7 cores. `make leakage` took 2.2 minutes and `make bias-shares` 7.7 minutes, with two
-ngspice runs at a time beside other runs.
+One bench at one corner runs with `signoff sim signoff/readout.toml BENCH --corner tt`.
+
+## CI time
+
+CI is held to 30 minutes on 8 cores and 180 CPU-minutes, so that a machine with 2 cores finishes
+within 120 minutes. `make check` runs the extracted configuration on three quarters of the cores
+beside the schematic view and the two drawn cells' configurations on the rest, because each run's
+fault stage leaves most of its cores idle. The mode rows are judged in the extracted view only,
+each mode is a parameter of an existing deck, and the offset and settle decks run with the shortest
+release and the largest time step that their figures allow (Design failures, 'Auto-zero level read
+after the release' and 'Settle deck's largest step').
+
+On a clean clone of this revision with 8 cores and an empty HOME, `time bash .ci/run` took
+29.4 minutes with its installs and 159.5 CPU-minutes (user and system time). The table gives the
+CPU-seconds by bench of that run's sign-off runs, from `make runtime`, which counts each run from
+its first file to its last, so a run that waited for a core counts its wait too. The extracted run's
+fault stage (694 s) and the schematic view on two cores (24.4 minutes) set the wall time, which
+leaves 0.6 minutes of the budget.
+
+| Bench | Runs | CPU-seconds |
+|---|---|---|
+| channel | 8 | 1103 |
+| faults | 8 | 1479 |
+| flow | 2 | 100 |
+| model | 8 | 1121 |
+| noise | 20 | 70 |
+| offset | 360 | 2588 |
+| ota_dc | 102 | 1319 |
+| pixel | 8 | 24 |
+| seq | 2 | 195 |
+| settle | 84 | 999 |
+| stab | 20 | 200 |
+| startup | 8 | 360 |
+| all | | 9558 |
+
+The records are too long for CI. In their runs for this revision `make crossings` took 21.1 minutes
+and `make mismatch` 16.7 minutes on 4 cores each beside each other, `make sizing` 20.6 minutes and
+`make ramp` 7.7 minutes on one core, `make leakage` 0.6 minutes and `make bias-shares` 1.7 minutes.
+`make fpn` takes about an hour on 7 cores and was not run again for the gain modes.
 
 ## Contents
 

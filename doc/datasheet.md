@@ -6,9 +6,9 @@ pixel's reset and signal levels, times four, on a 200 fF load for the column ADC
 8 are selected by a static input of the sequencer. It runs from a
 1.2 V readout supply and a 3.3 V pixel supply on the IHP SG13G2 process. The amplifier is an
 auto-zeroed capacitive stage (400 fF in, 100 fF feedback) around a single-ended gain-boosted cascode
-OTA. Each booster's unity-gain frequency is placed at 0.30 to 0.35 of the cascode-node pole that it
-drives, above the closed-loop bandwidth, so the doublets of the boosted cascode settle within the
-60 ns budget and leave no slow tail. A
+OTA. Each booster's unity-gain frequency was placed by the sizing procedure at 0.30 to 0.35 of the
+cascode-node pole that it drives, above the closed-loop bandwidth, so the doublets of the boosted
+cascode settle within the 60 ns budget. A
 100 mV column swing moves the held output from the 0.4 V reference to 0.8 V, settled to 0.05% of
 full scale 60 ns after the step.
 
@@ -103,6 +103,13 @@ of the mismatch rows, which hold x1, x4 and x8.
 | x2 | 1.9994 to 1.9996 | 38.06 | 44.06 | 14.34 | 88.72 | 2.4800 | not run | 546.0 | 175.8 |
 | x4 | 3.9960 to 3.9968 | 54.15 | 72.42 | 28.62 | 90.17 | 3.7900 | 0.4336 | 462.3 | 175.3 |
 | x8 | 7.9820 to 7.9854 | 87.64 | 406.1 | 57.52 | 90.65 | 6.3700 | 0.3739 | 421.5 | 172.8 |
+
+x8 halves the feedback factor of x4, so its main loop crosses at 14.5 to 18.1 MHz and settles with
+an 8.8 to 11 ns time constant. Its settling is held at 100 ns, and the stretch row at 60 ns is
+missed. At ss_hot the output step's kick on vbpl leaves a slow part of 67.1 uV at 60 ns with
+15.4 ns at x8, against the project's own 20 uV row, which stays open. x1, x2 and x4 show no slow
+part above 6 uV at any corner. The settling to 0.01% at x8 is set by the summing node's leakage,
+which moves the held output by about 60 uV over the microsecond at ff_hot.
 
 ## Timing
 
@@ -261,11 +268,12 @@ leakage (mostly M1's gate tunnelling, record/leakage.md). The model bench takes 
 the held output's slope before the step, and the model integrates it on the summing node.
 
 Two records too long for CI are made with the model at tt on the extracted view. A 1024-read ramp
-over the full range gives an INL of 0.000731% of full scale and a DNL of -0.00004 steps
+over the full range gives an INL of 0.000668% of full scale and a DNL of -0.00004 steps
 (record/ramp.md, `make ramp`). A 256-column fixed-pattern study takes each column's offset and gain
 from 256 fixed-seed mismatch samples of the offset and settle benches and reads dark, half and full
 rows through the model. The column FPN is 99.7, 121.7 and 169.9 uV rms at the column line for the
-three rows (record/fpn.md, `make fpn`). It holds offset and gain mismatch only.
+three rows (record/fpn.md, `make fpn`). It holds offset and gain mismatch only, at x4, and was made
+on the revision before the gain modes. It takes about an hour on seven cores and was not run again.
 
 ## Sequencer
 
