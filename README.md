@@ -143,9 +143,11 @@ runs are recorded in record/mismatch.md. The model's long records are record/ram
 record/fpn.md. Every open item, with its best figure and reason, is in signoff/pending. The noise
 row is a stretch row and is missed, as signoff/pending states.
 
-Operating condition: the hv devices that see vpix (the pixel's gates, the level shifters and the
-az switch) carry up to 3.6 V at ff_hot, while the SG13G2 Process Specification gives 3.3 V for the
-thick-oxide devices' gate voltage. The specification's vpix range allows 3.6 V, and the channel is
+Operating condition: the hv devices that see the full vpix (the pixel's gates, the level shifters'
+cross-coupled PMOS and the az switch) carry up to 3.6 V in steady state at ff_hot, while the SG13G2
+Process Specification gives 3.3 V for the thick-oxide devices' gate voltage. At each falling input
+edge a level shifter's cross-coupled node dips below ground for a moment, so the PMOS whose gate it
+drives then sees more than vpix. The specification's vpix range allows 3.6 V, and the channel is
 specified there; the stress is stated here and in the datasheet, not designed away.
 
 ## Design review, third round

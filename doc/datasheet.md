@@ -72,8 +72,10 @@ each row's reset phase and resets to 10 (x4).
 | Column swing, full scale at x4 | | 100 | | mV |
 
 The hv devices that see the full vpix (the pixel's gates, the level shifters' cross-coupled PMOS and
-the az switch) carry up to 3.6 V at the top of the vpix range, while the SG13G2 Process
-Specification gives 3.3 V as the gate voltage of the thick-oxide devices. The channel is specified
+the az switch) carry up to 3.6 V in steady state at the top of the vpix range, while the SG13G2
+Process Specification gives 3.3 V as the gate voltage of the thick-oxide devices. At each falling
+input edge a level shifter's cross-coupled node dips below ground for a moment, so the PMOS whose
+gate it drives then sees more than vpix. The channel is specified
 over the whole vpix range and is simulated there. Those devices use at least 0.6 um (NMOS) and
 0.5 um (PMOS).
 
