@@ -36,7 +36,9 @@ proc ota_text {text view} {
     return [join $body \n]
 }
 
-# Every MOS whose gate is the net moves to a new load net, and both nets become ports.
+# Every MOS whose gate is the net, and every booster whose sensing input is the net, moves to a
+# new load net inside the subcircuit. A 0 V source from the net to the load net and a 0 A source
+# into the load net are the break's injections, so the net keeps its own name and wire load.
 proc break_at {text net} {
     set lines [split [string map {"\n+" " "} $text] \n]
     set out {}
@@ -44,12 +46,13 @@ proc break_at {text net} {
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         if {[regexp -nocase {^\.subckt} $line]} {
-            set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
-            set parameters [lsearch -all -inline [lrange $words 2 end] *=*]
-            lappend out [join [list .subckt ota_stab {*}$ports $net ${net}_load {*}$parameters] " "]
+            lappend out [join [lreplace $words 1 1 ota_stab] " "]
             continue
         }
-        set model [lsearch -regexp -inline $words {^sg13_(lv|hv)_(n|p)mos$}]
+        if {[regexp -nocase {^\.ends} $line]} {
+            lappend out "vinj_$net ${net}_load $net dc 0 ac 0" "iinj_$net 0 ${net}_load dc 0 ac 0"
+        }
+        set model [lsearch -regexp -inline $words {^(sg13_(lv|hv)_(n|p)mos|boost_(n|p)cascode)$}]
         if {$model ne "" && [string match -nocase x* [lindex $words 0]] && [lindex $words 2] eq $net} {
             lset words 2 ${net}_load
             incr moved
@@ -70,8 +73,6 @@ vpix vpix 0 {vpix}
 iref vdd vbn dc 5u
 vrefsrc vrefs 0 0.4
 rref vrefs vref 200
-vcolsrc cols 0 1.0
-rcol cols col 2k
 ccol col 0 0.5p
 raz azs az 2k
 rfb fbs fb 2k
@@ -124,57 +125,135 @@ proc gain_bits {gain} {
     return "vg1src g1s 0 [expr {$high ? {{vdd}} : 0}]\nvg0src g0s 0 [expr {$low ? {{vdd}} : 0}]"
 }
 
+# column driven from the settling rows' 2 kohm source, or held by the selected pixel in reset
+# with the channel's own column sink, as through the reset and auto-zero phases
+set stab::columns [dict create source {
+vcolsrc cols 0 1.0
+rcol cols col 2k
+} pixel {
+xpixel vpix vdd 0 pd col rst tx sel pixel
+xsink col vbsn vbsc 0 column_sink
+vrstsrc rsts 0 {vdd}
+vselsrc sels 0 {vdd}
+vtxsrc txs 0 0
+rrst rsts rst 2k
+rsel sels sel 2k
+rtx txs tx 2k
+* empty pinned diode behind the closed transfer gate
+vpdsrc pds 0 1.2
+rpd pds pd 1g
+cpd pd 0 10f
+}]
+
+# loop, its phase and column, and where it is broken: at the OTA output for the main loop, at the
+# cascode gate (gn, gp) or at the booster's sensing input (x, y) for a booster loop
 set stab::loops [dict create \
-    main [list $stab::amplify "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold gain1 gain0 vdd 0 vpix cds"] \
-    az [list $stab::autozero "xota sum drive vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns ota\nxcds col sum load held vref az fb hold gain1 gain0 vdd 0 vpix cds"] \
-    boostn [list $stab::amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns drive load ota_stab\nxcds col sum outs held vref az fb hold gain1 gain0 vdd 0 vpix cds" gn] \
-    boostp [list $stab::amplify "xota sum outs vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns drive load ota_stab\nxcds col sum outs held vref az fb hold gain1 gain0 vdd 0 vpix cds" gp]]
+    main {amplify source out} \
+    boostn {amplify source gn} \
+    boostp {amplify source gp} \
+    boostn_in {amplify source x} \
+    boostp_in {amplify source y} \
+    az {autozero source out} \
+    boostn_az {autozero source gn} \
+    boostp_az {autozero source gp} \
+    boostn_az_in {autozero source x} \
+    boostp_az_in {autozero source y} \
+    az_pixel {autozero pixel out} \
+    boostn_az_pixel {autozero pixel gn} \
+    boostp_az_pixel {autozero pixel gp} \
+    boostn_az_pixel_in {autozero pixel x} \
+    boostp_az_pixel_in {autozero pixel y}]
 
-
-# one loop's deck, both injections, run and reduced to its loop gain
-proc stab::loop_gain {loop folder header netlist ota} {
-    lassign [dict get $stab::loops $loop] phase circuit net
-    if {$loop in {main az}} {
-        set phase [string map {outs load} $phase]
-    } else {
-        set phase [string map {outs out} $phase]
-        set circuit [string map {outs out} $circuit]
+# One deck for loops of the same phase and column. Each break is a 0 V source in series and a 0 A
+# source beside it, so a break that does not inject leaves the circuit whole. Every loop is two AC
+# runs, a voltage and then a current injected at its own break, and its two files hold v(drive)
+# v(load) i(vinj) v(held) v(sum).
+proc stab::loop_gains {loops folder header netlist ota} {
+    set phase ""
+    set breaks {}
+    foreach loop $loops {
+        lassign [dict get $stab::loops $loop] loop_phase loop_column net
+        if {$phase eq ""} {
+            lassign [list $loop_phase $loop_column] phase column
+        } elseif {$loop_phase ne $phase || $loop_column ne $column} {
+            error "stab: loops $loops differ in phase or column"
+        }
+        lappend breaks $net
     }
-    set deck [file join $folder stab_$loop.sp]
-    set voltage [file join $folder ${loop}_voltage.txt]
-    set current [file join $folder ${loop}_current.txt]
+    set inner [lsearch -all -inline -not $breaks out]
+
+    set name [expr {[llength $loops] == 1 ? [lindex $loops 0] : "${phase}_$column"}]
+    set deck [file join $folder stab_$name.sp]
     set handle [open $deck w]
-    puts $handle "stab $loop"
+    puts $handle "stab [join $loops {, }]"
     puts $handle ".include $header"
     puts $handle ".include $netlist"
     puts $handle ".include [file join $stab::root cells cds.sp]"
-    if {$net ne ""} {
-        puts $handle [break_at $ota $net]
+    if {$column eq "pixel"} {
+        puts $handle ".include [file join $stab::root cells pixel.sp]"
+    }
+    set cell ota
+    if {[llength $inner]} {
+        set text $ota
+        foreach net $inner {
+            set text [break_at $text $net]
+        }
+        puts $handle $text
+        set cell ota_stab
     }
     puts $handle $stab::common
+    puts $handle [dict get $stab::columns $column]
     puts $handle [gain_bits $stab::gain]
-    puts $handle $phase
-    puts $handle $stab::injection
-    puts $handle $circuit
+    set output [expr {"out" in $breaks ? "out_load" : "out"}]
+    puts $handle [string map [list outs $output] [set stab::$phase]]
+    if {"out" in $breaks} {
+        puts $handle "vinj_out out_load out_drive dc 0 ac 0"
+        puts $handle "iinj_out 0 out_load dc 0 ac 0"
+    }
+    set driven [expr {"out" in $breaks ? "out_drive" : "out"}]
+    puts $handle "xota sum $driven vdd 0 vbp vbn vbnc vbpc vrefx vrefy vbpl vbns $cell"
+    puts $handle "xcds col sum $output held vref az fb hold gain1 gain0 vdd 0 vpix cds"
     puts $handle ".control"
     puts $handle "set num_threads=1"
-    puts $handle "ac dec 40 1k 20g"
-    puts $handle "wrdata $voltage v(drive) v(load) i(vinj) v(held) v(sum)"
-    puts $handle "alter @vinj\[acmag\]=0"
-    puts $handle "alter @iinj\[acmag\]=1"
-    puts $handle "ac dec 40 1k 20g"
-    puts $handle "wrdata $current v(drive) v(load) i(vinj) v(held) v(sum)"
+    foreach loop $loops net $breaks {
+        if {$net eq "out"} {
+            set drive out_drive
+            set load out_load
+            set sources {vinj vinj_out iinj iinj_out}
+        } else {
+            set drive xota.$net
+            set load xota.${net}_load
+            set sources [list vinj v.xota.vinj_$net iinj i.xota.iinj_$net]
+        }
+        set probes "v($drive) v($load) i([dict get $sources vinj]) v(held) v(sum)"
+        foreach {injection source} {voltage vinj current iinj} {
+            set file [file join $folder ${loop}_$injection.txt]
+            file delete $file
+            puts $handle "alter @[dict get $sources $source]\[acmag\]=1"
+            puts $handle "ac dec 40 1k 20g"
+            puts $handle "wrdata $file $probes"
+            puts $handle "alter @[dict get $sources $source]\[acmag\]=0"
+        }
+    }
     puts $handle ".endc"
     puts $handle ".end"
     close $handle
-    file delete $voltage $current
 
-    if {[catch {exec ngspice -b $deck > [file join $folder stab_$loop.log] 2>@1} message]} {
-        error "ngspice failed on the $loop loop: $message"
+    if {[catch {exec ngspice -b $deck > [file join $folder stab_$name.log] 2>@1} message]} {
+        error "ngspice failed on the [join $loops {, }] loops: $message"
     }
-    set voltage_run [loopgain::read_wrdata $voltage 5]
-    set current_run [loopgain::read_wrdata $current 5]
-    list [loopgain::gain $voltage_run $current_run] $voltage_run
+    set result {}
+    foreach loop $loops {
+        set voltage_run [loopgain::read_wrdata [file join $folder ${loop}_voltage.txt] 5]
+        set current_run [loopgain::read_wrdata [file join $folder ${loop}_current.txt] 5]
+        dict set result $loop [list [loopgain::gain $voltage_run $current_run] $voltage_run]
+    }
+    return $result
+}
+
+# one loop's loop gain and its voltage run
+proc stab::loop_gain {loop folder header netlist ota} {
+    dict get [stab::loop_gains [list $loop] $folder $header $netlist $ota] $loop
 }
 
 if {[info exists argv0] && [file normalize $argv0] ne [file normalize [info script]]} {
@@ -199,18 +278,27 @@ if {[catch {ota_text [slurp $env(SIGNOFF_NETLIST)] [lindex $argv 0]} ota]} {
 
 set failed 0
 set crossings [dict create]
-foreach loop [dict keys $stab::loops] {
-    if {[catch {
-        lassign [stab::loop_gain $loop $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $ota] gain
-        lassign [loopgain::margin $gain] margin crossing
-    } message]} {
-        puts "stab: $loop loop: $message"
+set decks [dict create]
+dict for {loop spec} $stab::loops {
+    dict lappend decks [lrange $spec 0 1] $loop
+}
+dict for {group loops} $decks {
+    if {[catch {stab::loop_gains $loops $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $ota} gains]} {
+        puts "stab: [join $loops {, }] loops: $gains"
         incr failed
         continue
     }
-    puts [format "crossing_%s_mhz = %.2f" $loop [expr {$crossing / 1e6}]]
-    puts [format "pm_%s_deg = %.2f" $loop $margin]
-    dict set crossings $loop $crossing
+    foreach loop $loops {
+        if {[catch {loopgain::margin [lindex [dict get $gains $loop] 0]} found]} {
+            puts "stab: $loop loop: $found"
+            incr failed
+            continue
+        }
+        lassign $found margin crossing
+        puts [format "crossing_%s_mhz = %.2f" $loop [expr {$crossing / 1e6}]]
+        puts [format "pm_%s_deg = %.2f" $loop $margin]
+        dict set crossings $loop $crossing
+    }
 }
 
 # booster crossings against the main loop's

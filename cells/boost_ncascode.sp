@@ -1,7 +1,8 @@
-.subckt boost_ncascode inp inn out vdd vss vbp vbpl vbns vbc win=36u lin=0.5u nin=18 wtail=36u ltail=0.5u ntail=18 wfold=16u lfold=1.5u nfold=8 wcas=8u lcas=0.3u ncas=4 wload=24u lload=1u nload=6
-* 18 vbp unit fingers, 22.5 ua, sets the unity-gain frequency at 0.31 to 0.32 of p_x over the corners
+.subckt boost_ncascode inp inn out vdd vss vbp vbpl vbns vbc win=28u lin=0.4u nin=14 wtail=36u ltail=0.5u ntail=18 wfold=16u lfold=1.5u nfold=8 wcas=8u lcas=0.3u ncas=4 wload=24u lload=1u nload=6
+* 18 vbp unit fingers, 22.5 ua, sets the unity-gain frequency at 0.30 to 0.31 of p_x at tt, ff_hot and ss_cold
 xmt tail vbp vdd vdd sg13_lv_pmos w={wtail} l={ltail} ng={ntail} as={wtail/ntail*(0.34u+(ntail-1)*0.19u)} ad={wtail/ntail*(0.34u+(ntail-1)*0.19u)} ps={wtail/ntail*(ntail+1)+0.68u+(ntail-1)*0.38u} pd={wtail/ntail*(ntail+1)+0.68u+(ntail-1)*0.38u}
-* wide, so gm/id stays high and the gate loads x
+* 11.2 um2 of gate in place of 18 at about the same w/l, so p_x rises with little loss of gm and
+* the loop keeps its margin in auto-zero, where it crosses beside the unity-feedback main loop
 xma fold inn tail vdd sg13_lv_pmos w={win} l={lin} ng={nin} as={win/nin*(0.34u+(nin-1)*0.19u)} ad={win/nin*(0.34u+(nin-1)*0.19u)} ps={win/nin*(nin+1)+0.68u+(nin-1)*0.38u} pd={win/nin*(nin+1)+0.68u+(nin-1)*0.38u}
 * matches xma
 xmb vss inp tail vdd sg13_lv_pmos w={win} l={lin} ng={nin} as={win/nin*(0.34u+(nin-1)*0.19u)} ad={win/nin*(0.34u+(nin-1)*0.19u)} ps={win/nin*(nin+1)+0.68u+(nin-1)*0.38u} pd={win/nin*(nin+1)+0.68u+(nin-1)*0.38u}

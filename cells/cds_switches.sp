@@ -37,8 +37,8 @@ xlgd vpix vdd vss en_d gd_hv level_shifter
 
 * switches
 * thick oxide, no gate leakage on sum
-xsaz out az_hv sum vss sg13_hv_nmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 8 kohm at ss_cold, least charge
-xdaz sum az_dmy sum vss sg13_hv_nmos w=0.165u l=0.6u as=0.0561p ad=0.0561p ps=1.01u pd=1.01u ; 0.55 of xsaz nulls the offset at tt
+xsaz out az_hv sum vss sg13_hv_nmos w=0.6u l=0.6u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the 8 kohm switch, so its pole with the output node stays clear of the auto-zero crossing
+xdaz sum az_dmy sum vss sg13_hv_nmos w=0.33u l=0.6u as=0.1122p ad=0.1122p ps=1.34u pd=1.34u ; 0.55 of xsaz nulls the offset at tt
 * fbrst resets cf to vref, nmos side conducts at 0.4 V
 xsrs fbp vref rs_on rs_onb vdd vss tgate wn=1u lenn=0.3u wp=0.5u lenp=0.13u
 * fb at 2 kohm over 0.4 to 0.8 V at ss_cold

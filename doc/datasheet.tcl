@@ -92,7 +92,7 @@ proc limit {row} {
 
 set corners {tt ss_cold ss_hot ff_hot}
 set views {extracted readout-extracted schematic readout-schematic}
-set rows [concat [spec_rows signoff/readout.limits.toml] [spec_rows signoff/readout.toml]]
+set rows [concat [spec_rows signoff/readout.limits.toml] [spec_rows signoff/readout.toml] [spec_rows signoff/loops.toml]]
 set mode_rows [spec_rows signoff/view-extracted.toml]
 foreach row $mode_rows {
     dict set row extracted_only 1
@@ -148,9 +148,14 @@ proc margin {row value} {
 set text "| Row | Limit | View | [join $corners { | }] |\n|---|---|---|[string repeat ---| [llength $corners]]\n"
 set summary "| Row | Limit | View | Worst | Where |\n|---|---|---|---|---|\n"
 set sampled "| Row over fixed-seed mismatch samples | Limit | View | Samples | Corners | Least | Greatest |\n|---|---|---|---|---|---|---|\n"
+# the locked stability rows name no phase
+set phases {pm_main "in the amplify phase" pm_boost_ncascode "in the amplify phase" pm_boost_pcascode "in the amplify phase"}
 foreach row $rows {
     set name [dict get $row name]
     set about [dict get $row about]
+    if {[dict exists $phases $name]} {
+        append about ", [dict get $phases $name]"
+    }
     if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
         append about " (stretch)"
     }

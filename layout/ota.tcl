@@ -30,8 +30,8 @@ device m3    pmos 40 0.4  16 out     gp    y       vdd ;# weak inversion for the
 device m4    pmos 88 1    22 y       vbpl  vdd     vdd ;# 22 vbpl unit fingers for about 26 ua
 
 device bn.mt pmos 36 0.5  18 bn_tail bn_tailbias vdd vdd ;# 18 tail fingers, 22.5 ua
-device bn.ma pmos 36 0.5  18 bn_fold x     bn_tail vdd ;# wide, so gm/id stays high
-device bn.mb pmos 36 0.5  18 vss     vrefx bn_tail vdd ;# matches bn.ma
+device bn.ma pmos 28 0.4  14 bn_fold x     bn_tail vdd ;# w/l of 70 for gm/id with little gate on x
+device bn.mb pmos 28 0.4  14 vss     vrefx bn_tail vdd ;# matches bn.ma
 device bn.mf nmos 16 1.5  8  bn_fold vbns  vss     vss ;# eight vbns unit fingers, 1.5 um for gain
 device bn.mc nmos 8  0.3  4  gn      vbnc  bn_fold vss ;# short, fold node above 1.5 times p_x
 device bn.ml pmos 24 1    6  gn      bn_loadbias vdd vdd ;# single source, reaches the m2 gate at 1.14 v

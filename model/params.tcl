@@ -393,9 +393,9 @@ proc params::transient {path vectors} {
 proc params::slew_deck {header netlist} {
     variable root
     set text [deck [file join $root benches settle.sp] $header $netlist]
-    set control ".control\nset num_threads=1\ntran 0.02n 1.1u 0 0.05n\nwrdata slew.txt v(out)\n.endc"
+    set control ".control\nset num_threads=1\ntran 0.02n 800n 0 0.1n\nwrdata slew.txt v(out)\n.endc"
     foreach {pattern replacement} [list {(?n)^vcolsrc .*$} \
-        {vcolsrc cols 0 pwl(0 1.0 {tstep} 1.0 {tstep+0.1n} 0.8 {tstep+300n} 0.8 {tstep+300.1n} 1.0)} \
+        {vcolsrc cols 0 pwl(0 1.0 {tstep} 1.0 {tstep+0.1n} 0.8 {tstep+150n} 0.8 {tstep+150.1n} 1.0)} \
         {(?n)^rcol .*$} {rcol cols col 10} {\.control.*\.endc} $control] {
         if {[regsub $pattern $text $replacement text] != 1} {
             error "slew: the settle deck has no single line for $pattern"
@@ -478,7 +478,7 @@ proc params::extract {folder header netlist ota} {
 
     set text [string map [list slew.txt [file join $folder slew.txt]] [slew_deck $header $netlist]]
     run $folder model_slew $text
-    lassign [slew [file join $folder slew.txt] 500e-9 800e-9] up down
+    lassign [slew [file join $folder slew.txt] 500e-9 650e-9] up down
     dict set result slew_up_v_us [expr {$up / 1e6}]
     dict set result slew_down_v_us [expr {$down / 1e6}]
 
