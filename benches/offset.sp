@@ -16,10 +16,10 @@ vcolsrc cols 0 1.0
 rcol cols col 2k
 ccol col 0 0.5p
 
-* release at 100 ns, hold opens at 300 ns
+* release at 100 ns, hold opens at 220 ns
 vazsrc azs 0 pwl(0 {vdd} 100n {vdd} 100.3n 0)
 vfbsrc fbs 0 pwl(0 0 100n 0 100.3n {vdd})
-vhosrc hos 0 pwl(0 0 100n 0 100.3n {vdd} 300n {vdd} 300.3n 0)
+vhosrc hos 0 pwl(0 0 100n 0 100.3n {vdd} 220n {vdd} 220.3n 0)
 raz azs az 2k
 rfb fbs fb 2k
 rho hos hold 2k
@@ -44,13 +44,13 @@ chold held 0 200f
 .options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
 .control
 set num_threads=1
-tran 0.05n 340n 0 0.5n
+tran 0.05n 250n 0 0.5n
 let held_v = -1
 let vref_v = -1
 let gain_v = -1
-meas tran held_v avg v(held) from=320e-9 to=340e-9
-meas tran vref_v avg v(vref) from=320e-9 to=340e-9
-meas tran gain_v find v(gainref) at=340e-9
+meas tran held_v avg v(held) from=230e-9 to=250e-9
+meas tran vref_v avg v(vref) from=230e-9 to=250e-9
+meas tran gain_v find v(gainref) at=250e-9
 if (held_v < 0) or (vref_v < 0) or (gain_v < 1)
   echo "offset: FAILED, a measure found nothing"
 else

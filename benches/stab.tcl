@@ -278,8 +278,10 @@ if {[catch {ota_text [slurp $env(SIGNOFF_NETLIST)] [lindex $argv 0]} ota]} {
 
 set failed 0
 set crossings [dict create]
+# the other modes' rows and datasheet need the main loop and the boosters' crossings alone
 set decks [dict create]
 dict for {loop spec} $stab::loops {
+    if {$stab::gain != 4 && $loop ni {main boostn boostp}} continue
     dict lappend decks [lrange $spec 0 1] $loop
 }
 dict for {group loops} $decks {

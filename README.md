@@ -7,11 +7,15 @@ the sequencer.
 An auto-zeroed inverting amplifier with a gain of 4 (400 fF in, 100 fF feedback) is built around a
 single-ended gain-boosted cascode OTA. Auto-zero stores the OTA's offset and the pixel's reset level
 on the input capacitor, so the held output starts at the 0.4 V reference and rises to 0.8 V for a
-100 mV column swing. Each booster's unity-gain frequency was placed at 0.30 to 0.35 of its loaded
-cascode-node pole by the sizing procedure, well above the closed-loop bandwidth, so the doublets of
-the boosted cascode settle within the 60 ns budget. The gain repair changed both boosters' bias
-after that, and the procedure's rerun no longer agrees with the cells (signoff/pending, sizing-targets). Every block is transistor level on the IHP SG13G2 kit (sg13_lv, sg13_hv and cap_cmim), and
-the OTA with its boosters and the CDS capacitor array are drawn.
+100 mV column swing. Each booster's unity-gain frequency sits at 0.27 to 0.31 of its loaded
+cascode-node pole in the sizing benches at tt, ff_hot and ss_cold, above the closed-loop bandwidth of the amplify phase, so the doublets of the
+boosted cascode settle within the 60 ns budget. In auto-zero the OTA is in unity feedback and the
+booster loops cross beside the main loop, so their margins there are rows of their own
+(signoff/loops.toml). The sizing procedure placed the boosters first; the gain repair changed both
+boosters' bias and the auto-zero repair the NMOS-cascode booster's input pair after that, and the
+procedure's rerun no longer agrees with the cells (signoff/pending, sizing-targets). Every block is
+transistor level on the IHP SG13G2 kit (sg13_lv, sg13_hv and cap_cmim), and the OTA with its
+boosters and the CDS capacitor array are drawn.
 
 ```
  vpix 3.3 V                     vdd 1.2 V

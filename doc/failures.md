@@ -118,6 +118,12 @@ The sizing bench follows the new cells (vbns at 1.5 um, vrefy 1.2 um long), but 
 
 **Settle deck's largest step.** The extracted sign-off run of the gain modes used 140 CPU-minutes, against 180 for the whole of CI. At 0.5 ns in place of 0.2 ns the settle deck reads err60 42.44 against 43.51 uV, tail 10.80 against 10.79 uV and the gain 3.99642 against 3.99641 at tt and x4, and 1273.9 against 1266.3 uV, 41.90 against 42.04 uV err100 at x8 (copies of the sign-off run's decks), in 13 CPU-seconds against 23. A micro-volt at 60 ns is under a hundredth of the row's limit, so the deck runs at 0.5 ns.
 
+**Booster and auto-zero loops in auto-zero.** In auto-zero the OTA is in unity feedback and its main loop crosses at 105 to 161 MHz, beside the NMOS-cascode booster's own crossing (93 to 197 MHz on the schematic view), so the booster loop works into the main loop's closed-loop output. The stab bench broke the booster loops in the amplify phase alone. Run in auto-zero at x4, the NMOS-cascode booster loop read 46.9, 49.8 and 54.9 degrees at ss_cold, tt and ss_hot on the schematic view (43.3 to 50.3 with the pixel on the column), and 49.9 at ss_cold on the extracted view broken at x (47.2 with the pixel). The PMOS-cascode booster loop read 54.2 degrees there, broken at y with the pixel. The auto-zero loop itself read 41.7 to 50.5 degrees with the pixel's follower on the column (stab bench before the repair, both views at the four corners). The follower holds cin's column plate less firmly than the 2 kOhm source, so the summing node loads the OTA less and the loop crosses higher, onto the pole of the az switch with the OTA's output node.
+
+Three changes were tried first, each on the schematic view at x4 and the four corners (stab, settle and ota_dc benches). M1 at 6 um, the sizing rerun's choice, gained 2.3 to 2.7 degrees in the booster loops but slowed the main loop by 14%, and the x8 error at 60 ns rose from 1123 to 2392 uV at ss_hot. 20 fF on gn slowed the booster and left 53.5 degrees with the pixel at ss_cold. A 26 by 0.5 um input pair in the NMOS-cascode booster raised p_x but left 53.8 degrees there, and the OTA's gain at ss_hot fell by 0.58 dB, with the lowest of 30 mismatch samples at 80.14 dB.
+
+The input pair is now 28 by 0.4 um. Its w/l stays near the old 72, so gm and the booster's gain stay (33.8 against 34.0 dB at tt), while its gate area falls from 18 to 11.2 um2. p_x rises from 0.72 to 0.88 GHz at tt, the booster sits at 0.30 to 0.31 of it at tt, ff_hot and ss_cold, and the OTA's gain at ss_hot falls by 0.12 dB (the sizing procedure's node-pole and booster-loop decks and ota_dc, run on the cells before and after). The az switch is 0.6 um wide with its dummy at 0.33 um. That halves its resistance and moves its pole with the output node clear of the auto-zero crossing, which gains 8 to 9 degrees in the auto-zero loop and 0.8 to 1.5 in the PMOS-cascode booster loop. In the `make check` runs of this revision the booster loops in auto-zero read at least 56.5 degrees over both views, both break points, both column drives and the four corners, and the auto-zero loop with the pixel at least 56.4 degrees.
+
 ## Figures away from the budgets
 
 **Auto-zero margin and GBW in the sizing record.** The sizing record's auto-zero loop now runs through the cds cell's hv az gate with its capacitors and the column, as the stab bench has it, and reads 53.8 to 60.2 degrees at the four corners against the stab bench's 52.4 to 59.8 on the extracted cells. The 75 degrees of the reference procedure is not reached within M1's gate current: the first cut's narrowest M1 with gm/Id of 17.5 read 45.5 degrees through a 20 kOhm switch, the step 2 grid of ten M1 sizes through the real switch reads 48.5 to 64.0 degrees, and every size above 54 degrees either draws 5.2 pA at ff_hot (0.4 um long, where a 24 um M1 already failed settle_tail, above) or holds the gain at ss_hot under 81 dB (6 and 8 um at 0.25 um). GBW is 197.1 MHz at tt within the 22 vbpl fingers of M4; the step 3 grid over 18 to 24 fingers reaches 200 MHz only beyond the main branch's budget, and the first cut read 192 MHz.
@@ -205,3 +211,5 @@ At x4 the slow part at ff_hot is above the 20 uV of slow_part. At x8 no slow exp
 **SystemVerilog keywords as names.** The first model and its bench named variables within, inside and before, which are SystemVerilog keywords, and Icarus stopped with syntax errors far from the cause. The names were changed.
 
 **Icarus and $isunknown.** Icarus 13 reported x for $isunknown applied to a function result that was 000000. The value is assigned to a variable before it is tested.
+
+**Wire estimate lost at a loop break.** The stab bench broke a booster loop by making the cascode gate a port of a copy of the OTA, so the schematic view's 2 fF estimate on gn, which cells/wires.sp hangs on xota.gn, went to a node of its own, and pm_boost_ncascode read 56.81 degrees at ss_cold where 57.96 holds with the estimate in place (stab bench before and after, schematic view). Each break is now a 0 V source and a 0 A source inside the copy, so every net keeps its name and its estimate.
