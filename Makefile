@@ -30,12 +30,14 @@ test: test-units check
 
 SCHEMATIC_VIEW := -D view=schematic -D ota_layout= -D caps_layout= -D parasitics=
 
-# The extracted run takes three quarters of the cores and the other three configurations the rest,
-# side by side, because each run's fault stage leaves most cores idle. Every configuration runs,
-# its log is printed whole once both sides are done, and any failure fails the target.
+# The extracted run is the longest, so it takes seven eighths of the cores, and the other three
+# configurations run beside it at a lower priority on three eighths. They take what the extracted
+# run leaves idle, most of all in its fault stage, where each fault runs on one core. Every
+# configuration runs, its log is printed whole once both sides are done, and any failure fails
+# the target.
 CORES := $(shell nproc)
-EXTRACTED_CORES := $(shell echo $$(( $(CORES) * 3 / 4 > 0 ? $(CORES) * 3 / 4 : 1 )))
-OTHER_CORES := $(shell echo $$(( $(CORES) - $(EXTRACTED_CORES) > 0 ? $(CORES) - $(EXTRACTED_CORES) : 1 )))
+EXTRACTED_CORES := $(shell echo $$(( $(CORES) * 7 / 8 > 0 ? $(CORES) * 7 / 8 : 1 )))
+OTHER_CORES := $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
 CHECK_LOGS := build/check
 
 check: build layout
@@ -43,9 +45,9 @@ check: build layout
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) -j $(EXTRACTED_CORES) > $(CHECK_LOGS)/extracted.log 2>&1 & extracted=$$!; \
 	( other=0; \
-	  $(SIGNOFF) run $(CONFIG) $(SCHEMATIC_VIEW) -j $(OTHER_CORES) > $(CHECK_LOGS)/schematic.log 2>&1 || other=1; \
-	  $(SIGNOFF) run signoff/ota.toml -j $(OTHER_CORES) > $(CHECK_LOGS)/ota.log 2>&1 || other=1; \
-	  $(SIGNOFF) run signoff/cds_caps.toml -j $(OTHER_CORES) > $(CHECK_LOGS)/cds_caps.log 2>&1 || other=1; \
+	  nice -n 10 $(SIGNOFF) run $(CONFIG) $(SCHEMATIC_VIEW) -j $(OTHER_CORES) > $(CHECK_LOGS)/schematic.log 2>&1 || other=1; \
+	  nice -n 10 $(SIGNOFF) run signoff/ota.toml -j $(OTHER_CORES) > $(CHECK_LOGS)/ota.log 2>&1 || other=1; \
+	  nice -n 10 $(SIGNOFF) run signoff/cds_caps.toml -j $(OTHER_CORES) > $(CHECK_LOGS)/cds_caps.log 2>&1 || other=1; \
 	  exit $$other ) & others=$$!; \
 	wait $$extracted || status=1; \
 	wait $$others || status=1; \

@@ -63,7 +63,7 @@ if {[catch {
 
     # model: 64 reads over the full range
     set ramp_file [file join $folder model_ramp.txt]
-    params::simulate $folder model_ramp $sources model_tb $p [list -Pmodel_tb.MODE=1 -Pmodel_tb.READS=64 -Pmodel_tb.SETTLE_NS=500 "-Pmodel_tb.OUT_FILE=\"$ramp_file\""]
+    params::simulate $folder model_ramp $sources model_tb $p [list -Pmodel_tb.MODE=1 -Pmodel_tb.READS=64 -Pmodel_tb.SETTLE_NS=500 -Pmodel_tb.STEP_NS=0.05 "-Pmodel_tb.OUT_FILE=\"$ramp_file\""]
     set ramp {}
     foreach line [params::table $ramp_file 4] {
         lassign $line k step before after

@@ -350,7 +350,7 @@ Review of the signed-off revision
 ---------------------------------
 
 The revision that met the specification was read again with the gain modes, and five repairs were
-asked for.
+asked for. The sixth row is a later finding on the auto-zero phase.
 
 .. list-table::
    :header-rows: 1
@@ -402,3 +402,8 @@ asked for.
        on vbpl, and stays open (signoff/pending). vrefx's self-cascode stays at 1.25 uA, because
        2.5 uA cost the NMOS-cascode booster's margin on the schematic view (Design failures, 'Kick
        on vrefx').
+   * - 6
+     - In auto-zero the booster loops read 46.9 and the auto-zero loop 41.7 degrees with the pixel.
+     - Booster input pair 28 by 0.4 um, az switch 0.6 um (Design failures, 'Booster and
+       auto-zero loops in auto-zero').
+     - signoff/loops.toml, both views.

@@ -389,6 +389,22 @@ proc params::transient {path vectors} {
     return $rows
 }
 
+# ota_dc deck at the three levels that the model takes
+proc params::ota_dc_deck {header netlist} {
+    variable root
+    set text [deck [file join $root benches ota_dc.sp] $header $netlist]
+    foreach {pattern replacement} {
+        {foreach target 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8} {foreach target 0.4 0.6 0.8}
+        {(points = 9)} {(points = 3)}
+    } {
+        if {[string first $pattern $text] < 0 || [string first $pattern $text [expr {[string first $pattern $text] + 1}]] >= 0} {
+            error "ota_dc: the deck has no single '$pattern'"
+        }
+        set text [string map [list $pattern $replacement] $text]
+    }
+    return $text
+}
+
 # slew deck: the settle circuit with a double full-scale column step and back
 proc params::slew_deck {header netlist} {
     variable root
@@ -432,7 +448,7 @@ proc params::extract {folder header netlist ota} {
     variable root
     set result {}
 
-    set log [run $folder model_ota_dc [deck [file join $root benches ota_dc.sp] $header $netlist]]
+    set log [run $folder model_ota_dc [ota_dc_deck $header $netlist]]
     set levels [gain_levels $log]
     foreach {name level} {gain_low_db 0.4 gain_mid_db 0.6 gain_high_db 0.8} {
         dict set result $name [dict get $levels $level]
