@@ -170,5 +170,19 @@ expect_error "loop sweep too short" {params::fit_loop [lrange [loopgain::gain \
     [loopgain::read_wrdata [file join $build known_doublet known_doublet_voltage.txt] 3] \
     [loopgain::read_wrdata [file join $build known_doublet known_doublet_current.txt] 3]] 0 20]}
 
+# the model's ota_dc deck runs the three levels that the model takes, and fails on a changed deck
+set cases_netlist [file join $root tests cases known_pole.sp]
+set levels_deck [params::ota_dc_deck /dev/null $cases_netlist]
+expect "ota_dc deck at three levels" [expr {[regexp -all -line {^foreach target 0.4 0.6 0.8$} $levels_deck] == 1
+    && [regexp -all {\(points = 3\)} $levels_deck] == 1 && [string first {0.5 0.55 0.6 0.65} $levels_deck] < 0}] "targets and count"
+set saved_root $params::root
+set params::root [file join $build no_project]
+file mkdir [file join $params::root benches]
+set handle [open [file join $params::root benches ota_dc.sp] w]
+puts $handle "ota_dc\n.control\nforeach target 0.4 0.5 0.6\n.endc"
+close $handle
+expect_error "ota_dc deck without its nine levels" {params::ota_dc_deck /dev/null $cases_netlist}
+set params::root $saved_root
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
