@@ -103,10 +103,6 @@ vazsrc azs 0 {vdd}
 vfbsrc fbs 0 0
 vhosrc hos 0 0
 }
-set stab::injection {
-vinj load drive dc 0 ac 1
-iinj 0 load dc 0 ac 0
-}
 
 # gain mode from the row's deck parameter, x4 when there is none
 set stab::gain 4

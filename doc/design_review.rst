@@ -398,8 +398,9 @@ asked for. The sixth row is a later finding on the auto-zero phase.
      - slow_part_x1, slow_part and slow_part_x8, ``make bias-shares``, and the model bench's
        err60_diff_uv (-6.6 to +4.4 uV at x4 in the extracted run, +1.9 to +10.3 uV in the
        schematic run).
-       slow_part and slow_part_x1 are met at every corner. slow_part_x8 reads 67.1 uV at ss_hot, the kick
-       on vbpl, and stays open (signoff/pending). vrefx's self-cascode stays at 1.25 uA, because
+       slow_part and slow_part_x1 are met at every corner. slow_part_x8 read 67.1 uV at ss_hot, the kick
+       on vbpl, and after repair 6 reads 0, because the fit merges that part with the main pole
+       (Design failures, 'Slow part at x8 and ss_hot after the gain repair'). vrefx's self-cascode stays at 1.25 uA, because
        2.5 uA cost the NMOS-cascode booster's margin on the schematic view (Design failures, 'Kick
        on vrefx').
    * - 6

@@ -128,7 +128,7 @@ The input pair is now 28 by 0.4 um. Its w/l stays near the old 72, so gm and the
 
 **Auto-zero margin and GBW in the sizing record.** The sizing record's auto-zero loop now runs through the cds cell's hv az gate with its capacitors and the column, as the stab bench has it, and reads 53.8 to 60.2 degrees at the four corners against the stab bench's 52.4 to 59.8 on the extracted cells. The 75 degrees of the reference procedure is not reached within M1's gate current: the first cut's narrowest M1 with gm/Id of 17.5 read 45.5 degrees through a 20 kOhm switch, the step 2 grid of ten M1 sizes through the real switch reads 48.5 to 64.0 degrees, and every size above 54 degrees either draws 5.2 pA at ff_hot (0.4 um long, where a 24 um M1 already failed settle_tail, above) or holds the gain at ss_hot under 81 dB (6 and 8 um at 0.25 um). GBW is 197.1 MHz at tt within the 22 vbpl fingers of M4; the step 3 grid over 18 to 24 fingers reaches 200 MHz only beyond the main branch's budget, and the first cut read 192 MHz.
 
-**Slow part at x8 and ss_hot after the gain repair.** The two-exponential fit of the settle bench's post script reads 67.1 uV at x8 and ss_hot after the gain repair, with a 15.4 ns exponential beside a 10.9 ns main pole, where it read 0.13 uV before and decided the slow part absent. The held output lies closer to its final value at every time from 40 ns on than before, so the figure moved because the two time constants now lie 1.42 apart, just over the 1.3 at which the fit takes them as one. slow_part_x8 is unmet at ss_hot, and the x4 and x1 rows are met at every corner (settle bench on the extracted cells, before and after). The exponential is the bias kick and not an artefact of the fit. In copies of the x8 deck at ss_hot each shared net was held on 1 uF in turn: vbpl alone removes it (0.22 uV, where the second exponential only follows the drift's bend), and all eight nets held together give the same, while vbp, vbn, vbnc, vrefy and vbns held alone leave 52 to 96 uV. The kick partly cancels the main settling, so holding vbpl raises err100 from 65.7 to 78.3 uV. A vbpl diode of 7.5 uA in place of 5 uA (six 4 um fingers at the same mirror ratio, 3 uW more) removes the x8 slow part, but at x4 and ss_hot err60 rises from 84.3 to 107.8 uV and a slow part of 70.2 uV with 8.9 ns appears. The cells stay as they are, and slow_part_x8 stays open at ss_hot. A vbpl that recovers faster than the main pole in every mode needs the 11 to 16 uA of design review R23, beyond the power row.
+**Slow part at x8 and ss_hot after the gain repair.** The two-exponential fit of the settle bench's post script reads 67.1 uV at x8 and ss_hot after the gain repair, with a 15.4 ns exponential beside a 10.9 ns main pole, where it read 0.13 uV before and decided the slow part absent. The held output lies closer to its final value at every time from 40 ns on than before, so the figure moved because the two time constants now lie 1.42 apart, just over the 1.3 at which the fit takes them as one. slow_part_x8 was unmet at ss_hot, and the x4 and x1 rows were met at every corner (settle bench on the extracted cells, before and after). The exponential is the bias kick and not an artefact of the fit. In copies of the x8 deck at ss_hot each shared net was held on 1 uF in turn: vbpl alone removes it (0.22 uV, where the second exponential only follows the drift's bend), and all eight nets held together give the same, while vbp, vbn, vbnc, vrefy and vbns held alone leave 52 to 96 uV. The kick partly cancels the main settling, so holding vbpl raises err100 from 65.7 to 78.3 uV. A vbpl diode of 7.5 uA in place of 5 uA (six 4 um fingers at the same mirror ratio, 3 uW more) removes the x8 slow part, but at x4 and ss_hot err60 rises from 84.3 to 107.8 uV and a slow part of 70.2 uV with 8.9 ns appears. The cells stayed as they were. A vbpl that recovers faster than the main pole in every mode needs the 11 to 16 uA of design review R23, beyond the power row. After the auto-zero repair the fit takes the two time constants at x8 as one at every corner (11.5 and 11.5 ns at ss_hot, with a 6.6 uV rms residual against 0.57 before), so slow_part_x8 reads 0 and is met. The held output at ss_hot is where it was (err100 65.6 against 65.7 uV), so the kick on vbpl is merged into the fit of the main pole, not removed. At x4 the same repair lets the fit resolve a 10 to 15 ns part of 7.9 to 13.8 uV at 60 ns, where it read 0 to 1.9 uV, while err60 falls from 84.3 to 77.1 uV at ss_hot (settle bench on the extracted cells before the repair, and the extracted sign-off run of this revision). The az switch alone already merges the x8 part (3.7 uV rms residual at ss_hot) and leaves the x4 part as it was, so the x4 change comes with the NMOS-cascode booster's input pair.
 
 | Held output less its final value, x8 at ss_hot | 60 ns | 80 ns | 100 ns | 120 ns | 150 ns |
 |---|---|---|---|---|---|
