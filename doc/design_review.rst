@@ -7,7 +7,7 @@ severity, the fix that was made (or the reason for none), and the test or run th
 state is that of the sign-off runs that the README names: the extracted view (``signoff run
 signoff/readout.toml``) and the schematic view of the same configuration. Figures of the OTA sizing record
 (``make sizing``) in the first two rounds are those of its run before the gain modes. Its run on
-the cells of the gain repair no longer agrees with the cells, which is open in signoff/pending
+the cells of this revision does not agree with the cells, which is open in signoff/pending
 (sizing-targets).
 
 First review

@@ -147,7 +147,7 @@ proc ramp_record {} {
     say "| run | folder | what was run |" "|---|---|---|"
     say "| model | $model | `signoff sim signoff/readout.toml model --corner tt --out $model`, the model bench on the extracted view, which gives the parameters |"
     say "| ramp | $ramp_file | benches/model_tb.sv in MODE 1 with those parameters: READS $ramp_reads, column swing 0 to [format %.0f [expr {$full_swing * 1e3}]] mV, SETTLE_NS $settle_ns, STEP_NS $step_ns |"
-    say "" "Only tt on the extracted view was run. The ramp runs on the model alone, with no transistor ramp beside it, no other corner and no mismatch. The model bench's own 64-read ramp uses STEP_NS 0.01; this ramp takes 0.02 to halve its run time."
+    say "" "Only tt on the extracted view was run. The ramp runs on the model alone, with no transistor ramp beside it, no other corner and no mismatch. The model bench's own 64-read ramp uses STEP_NS 0.05, where its INL at tt and ff_hot equals that at 0.01; this ramp takes 0.02."
     say "" "## model bench" ""
 
     lassign [signoff_run model $model model --corner tt] kept missed

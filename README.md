@@ -246,10 +246,11 @@ leaves 0.6 minutes of the budget.
 | startup | 8 | 360 |
 | all | | 9558 |
 
-The records are too long for CI. In their runs for this revision `make crossings` took 21.1 minutes
-and `make mismatch` 16.7 minutes on 4 cores each beside each other, `make sizing` 20.6 minutes and
-`make ramp` 7.7 minutes on one core, `make leakage` 0.6 minutes and `make bias-shares` 1.7 minutes.
-`make fpn` takes about an hour on 7 cores and was not run again for the gain modes.
+The records are too long for CI. In their runs for this revision `make crossings` took 23.9 minutes
+and `make mismatch` 18.4 minutes on 4 cores each, beside `make sizing` (26.3 minutes) and `make ramp`
+(9.6 minutes) on one core each, and `make leakage` took 0.7 minutes and `make bias-shares` 2.2 minutes
+after them. `make fpn` takes about an hour on 7 cores and was not run again for the gain modes or
+this revision.
 
 ## Contents
 

@@ -25,3 +25,128 @@
     ota_dc x_ss_hot_bcs: gain_db=81.671, boostn_headroom_mv=516.92, boostp_headroom_mv=383.89
     row ota_gain, met on the schematic: 81.0844 dB (at least 80) at x_ff_hot_vdd_low; 4 values from 81.084 to 87.351
     Not a sign-off. Schematic of bias, boost_ncascode, boost_pcascode; runs in build/record/crossings/ota_dc/spec
+
+## settle
+
+    settle x_ss_cold_vpix_high: before=0.39999, colbefore=1, after=0.79968, colafter=0.9, err60=1.6649e-05, err100=5.1078e-06, tail=4.9505e-06, err60_uv=16.649, err100_uv=5.1078, tail_uv=4.9505, gain=3.9968, swing_mv=399.68, t05_ns=46.246, t01_ns=54.746, level=0.14768..1.0038, at10=0.1459..1.0035, at40=0.14772..1.0038, at60=0.14768..1.0038, at150=0.14768..1.0038, slow_uv=7.212, slow_tau_ns=10.71, main_tau_ns=5.475, drift_uv_per_us=5.793, slow_rms_uv=0.00616, sum_leak_pa=-0.5793
+    settle x_ff_cold: before=0.39999, colbefore=1, after=0.79966, colafter=0.9, err60=3.6823e-05, err100=3.1736e-05, tail=3.0102e-05, err60_uv=36.823, err100_uv=31.736, tail_uv=30.102, gain=3.9967, swing_mv=399.67, t05_ns=44.467, t01_ns=58.467, level=0.15001..1.0887, at10=0.14831..1.0885, at40=0.15005..1.0887, at60=0.15001..1.0887, at150=0.15001..1.0887, slow_uv=6.357, slow_tau_ns=10.5, main_tau_ns=5.223, drift_uv_per_us=35.45, slow_rms_uv=0.00502, sum_leak_pa=-3.545
+    settle x_ff_hot_vdd_low: before=0.39949, colbefore=1, after=0.79908, colafter=0.9, err60=6.7405e-05, err100=2.9438e-05, tail=2.8371e-05, err60_uv=67.405, err100_uv=29.438, tail_uv=28.371, gain=3.9959, swing_mv=399.59, t05_ns=52.279, t01_ns=65.779, level=0.22681..0.90968, at10=0.22441..0.90944, at40=0.22689..0.90967, at60=0.22683..0.90968, at150=0.22681..0.90968, slow_uv=19.36, slow_tau_ns=12.35, main_tau_ns=6.096, drift_uv_per_us=33.41, slow_rms_uv=0.0247, sum_leak_pa=-3.341
+    settle x_ss_hot_bcs: before=0.39955, colbefore=1, after=0.79912, colafter=0.9, err60=4.769e-05, err100=4.5762e-06, tail=4.5416e-06, err60_uv=47.69, err100_uv=4.5762, tail_uv=4.5416, gain=3.9957, swing_mv=399.57, t05_ns=51.934, t01_ns=60.934, level=0.22762..0.94454, at10=0.22525..0.94434, at40=0.22771..0.94453, at60=0.22764..0.94454, at150=0.22762..0.94454, slow_uv=13.93, slow_tau_ns=13.66, main_tau_ns=6.062, drift_uv_per_us=5.359, slow_rms_uv=0.0258, sum_leak_pa=-0.5359
+    settle x_ss_cold_vpix_high gain=1: before=0.40001, colbefore=1, after=0.8, colafter=0.6, err60=1.2938e-06, err100=1.1997e-06, tail=1.1662e-06, err60_uv=1.2938, err100_uv=1.1997, tail_uv=1.1662, gain=0.99998, swing_mv=399.99, t05_ns=30.047, t01_ns=33.547, level=0.14768..1.0038, at10=0.12415..1.0041, at40=0.14782..1.0038, at60=0.14768..1.0038, at150=0.14768..1.0038, slow_uv=2.723, slow_tau_ns=9.406, main_tau_ns=3.017, drift_uv_per_us=1.417, slow_rms_uv=0.00796, sum_leak_pa=-0.567
+    settle x_ff_cold gain=1: before=0.40001, colbefore=1, after=0.80002, colafter=0.6, err60=7.9254e-06, err100=7.8979e-06, tail=7.4994e-06, err60_uv=7.9254, err100_uv=7.8979, tail_uv=7.4994, gain=1, swing_mv=400.01, t05_ns=26.661, t01_ns=29.661, level=0.15001..1.0887, at10=0.14364..1.088, at40=0.15008..1.0887, at60=0.15001..1.0887, at150=0.15001..1.0887, slow_uv=2.09, slow_tau_ns=9.054, main_tau_ns=2.714, drift_uv_per_us=8.817, slow_rms_uv=0.00613, sum_leak_pa=-3.527
+    settle x_ff_hot_vdd_low gain=1: before=0.39987, colbefore=1, after=0.79985, colafter=0.6, err60=7.3902e-06, err100=7.3902e-06, tail=7.1367e-06, err60_uv=7.3902, err100_uv=7.3902, tail_uv=7.1367, gain=0.99994, swing_mv=399.98, t05_ns=28.45, t01_ns=30.95, level=0.22681..0.90968, at10=0.21756..0.90929, at40=0.22705..0.90968, at60=0.22683..0.90968, at150=0.22681..0.90968, slow_uv=4.182, slow_tau_ns=9.793, main_tau_ns=2.562, drift_uv_per_us=8.331, slow_rms_uv=0.049, sum_leak_pa=-3.332
+    settle x_ss_hot_bcs gain=1: before=0.39989, colbefore=1, after=0.79986, colafter=0.6, err60=1.3148e-06, err100=1.1651e-06, tail=1.1587e-06, err60_uv=1.3148, err100_uv=1.1651, tail_uv=1.1586, gain=0.99993, swing_mv=399.97, t05_ns=28.884, t01_ns=31.384, level=0.22762..0.94454, at10=0.21623..0.94436, at40=0.22789..0.94454, at60=0.22765..0.94454, at150=0.22762..0.94454, slow_uv=3.447, slow_tau_ns=9.591, main_tau_ns=2.509, drift_uv_per_us=1.3, slow_rms_uv=0.0535, sum_leak_pa=-0.5199
+    settle x_ss_cold_vpix_high gain=2: before=0.4, colbefore=1, after=0.79991, colafter=0.8, err60=2.5588e-06, err100=2.5588e-06, tail=2.4739e-06, err60_uv=2.5588, err100_uv=2.5588, tail_uv=2.4739, gain=1.9995, swing_mv=399.91, t05_ns=34.248, t01_ns=39.248, level=0.14768..1.0038, at10=0.14485..1.0034, at40=0.14774..1.0038, at60=0.14768..1.0038, at150=0.14768..1.0038, slow_uv=3.095, slow_tau_ns=9.726, main_tau_ns=3.754, drift_uv_per_us=2.893, slow_rms_uv=0.00947, sum_leak_pa=-0.5785
+    settle x_ff_cold gain=2: before=0.4, colbefore=1, after=0.79993, colafter=0.8, err60=1.6034e-05, err100=1.5925e-05, tail=1.5098e-05, err60_uv=16.034, err100_uv=15.925, tail_uv=15.098, gain=1.9996, swing_mv=399.92, t05_ns=31.604, t01_ns=36.604, level=0.15001..1.0887, at10=0.14745..1.0883, at40=0.15005..1.0887, at60=0.15001..1.0887, at150=0.15001..1.0887, slow_uv=2.65, slow_tau_ns=9.535, main_tau_ns=3.466, drift_uv_per_us=17.71, slow_rms_uv=0.00965, sum_leak_pa=-3.542
+    settle x_ff_hot_vdd_low gain=2: before=0.39975, colbefore=1, after=0.79962, colafter=0.8, err60=1.4772e-05, err100=1.4772e-05, tail=1.4182e-05, err60_uv=14.771, err100_uv=14.771, tail_uv=14.182, gain=1.9994, swing_mv=399.87, t05_ns=34.919, t01_ns=39.419, level=0.22681..0.90968, at10=0.2226..0.90925, at40=0.22695..0.90968, at60=0.22683..0.90968, at150=0.22681..0.90968, slow_uv=7.646, slow_tau_ns=10.49, main_tau_ns=3.719, drift_uv_per_us=16.68, slow_rms_uv=0.0571, sum_leak_pa=-3.336
+    settle x_ss_hot_bcs gain=2: before=0.39978, colbefore=1, after=0.79964, colafter=0.8, err60=3.151e-06, err100=2.2428e-06, tail=2.2207e-06, err60_uv=3.151, err100_uv=2.2428, tail_uv=2.2207, gain=1.9993, swing_mv=399.86, t05_ns=35.347, t01_ns=39.347, level=0.22762..0.94454, at10=0.22338..0.94418, at40=0.22777..0.94454, at60=0.22764..0.94454, at150=0.22762..0.94454, slow_uv=6.652, slow_tau_ns=10.91, main_tau_ns=3.64, drift_uv_per_us=2.65, slow_rms_uv=0.0623, sum_leak_pa=-0.5299
+    settle x_ss_cold_vpix_high gain=8: before=0.39997, colbefore=1, after=0.79923, colafter=0.95, err60=0.00079284, err100=1.8127e-05, tail=9.8094e-06, err60_uv=792.84, err100_uv=18.127, tail_uv=9.8094, gain=7.9853, swing_mv=399.26, t05_ns=72.436, t01_ns=88.936, level=0.14768..1.0038, at10=0.14667..1.0037, at40=0.14769..1.0037, at60=0.14768..1.0038, at150=0.14768..1.0038, slow_uv=0, slow_tau_ns=8.706, main_tau_ns=8.706, drift_uv_per_us=11.57, slow_rms_uv=1.82, sum_leak_pa=-0.5783
+    settle x_ff_cold gain=8: before=0.39994, colbefore=1, after=0.79917, colafter=0.95, err60=0.00071779, err100=6.9439e-05, tail=6.0196e-05, err60_uv=717.79, err100_uv=69.439, tail_uv=60.196, gain=7.9846, swing_mv=399.23, t05_ns=73.007, t01_ns=435.01, level=0.15001..1.0887, at10=0.14899..1.0886, at40=0.15003..1.0887, at60=0.15001..1.0887, at150=0.15001..1.0887, slow_uv=0, slow_tau_ns=8.508, main_tau_ns=8.508, drift_uv_per_us=70.81, slow_rms_uv=1.62, sum_leak_pa=-3.54
+    settle x_ff_hot_vdd_low gain=8: before=0.39897, colbefore=1, after=0.79805, colafter=0.95, err60=0.0021545, err100=0.00010335, tail=5.6845e-05, err60_uv=2154.5, err100_uv=103.35, tail_uv=56.845, gain=7.9816, swing_mv=399.08, t05_ns=88.347, t01_ns=399.35, level=0.22681..0.90968, at10=0.22561..0.9096, at40=0.22681..0.90966, at60=0.22682..0.90967, at150=0.22681..0.90968, slow_uv=0, slow_tau_ns=10.27, main_tau_ns=10.27, drift_uv_per_us=66.57, slow_rms_uv=6.74, sum_leak_pa=-3.328
+    settle x_ss_hot_bcs gain=8: before=0.39908, colbefore=1, after=0.79812, colafter=0.95, err60=0.0023053, err100=5.7882e-05, tail=9.1291e-06, err60_uv=2305.3, err100_uv=57.882, tail_uv=9.1291, gain=7.9808, swing_mv=399.04, t05_ns=85.703, t01_ns=104.7, level=0.22762..0.94454, at10=0.22646..0.94449, at40=0.22761..0.94452, at60=0.22764..0.94453, at150=0.22762..0.94454, slow_uv=0, slow_tau_ns=10.32, main_tau_ns=10.32, drift_uv_per_us=10.36, slow_rms_uv=6.89, sum_leak_pa=-0.518
+    row settle_60ns, met on the schematic: 67.4052 uV (at most 200) at x_ff_hot_vdd_low; 4 values from 16.649 to 67.405
+    row settle_tail, met on the schematic: 30.1018 uV (at most 40) at x_ff_cold; 4 values from 4.5416 to 30.102
+    row closed_loop_gain, met on the schematic: 3.99572 (at least 3.96, at most 4.04) at x_ss_hot_bcs; 4 values from 3.9957 to 3.9968
+    row closed_loop_gain_x1, met on the schematic: 0.999927 (at least 0.99, at most 1.01) at x_ss_hot_bcs gain=1; 4 values from 0.99993 to 1
+    row closed_loop_gain_x2, met on the schematic: 1.99932 (at least 1.98, at most 2.02) at x_ss_hot_bcs gain=2; 4 values from 1.9993 to 1.9996
+    row closed_loop_gain_x8, met on the schematic: 7.98079 (at least 7.92, at most 8.08) at x_ss_hot_bcs gain=8; 4 values from 7.9808 to 7.9853
+    row settle_60ns_x1, met on the schematic: 7.92542 uV (at most 200) at x_ff_cold gain=1; 4 values from 1.2938 to 7.9254
+    row settle_60ns_x2, met on the schematic: 16.034 uV (at most 200) at x_ff_cold gain=2; 4 values from 2.5588 to 16.034
+    row settle_100ns_x8, met on the schematic: 103.347 uV (at most 200) at x_ff_hot_vdd_low gain=8; 4 values from 18.127 to 103.35
+    row settle_60ns_x8, missed on the schematic: 2305.32 uV (at most 200) at x_ss_hot_bcs gain=8; 4 values from 717.79 to 2305.3, 4 outside
+    row settle_tail_x1, met on the schematic: 7.49937 uV (at most 40) at x_ff_cold gain=1; 4 values from 1.1586 to 7.4994
+    row settle_tail_x2, met on the schematic: 15.0978 uV (at most 40) at x_ff_cold gain=2; 4 values from 2.2207 to 15.098
+    row settle_tail_x8, met on the schematic: 60.1963 uV (at most 80) at x_ff_cold gain=8; 4 values from 9.1291 to 60.196
+    row slow_part_x1, met on the schematic: 4.182 uV (at most 20) at x_ff_hot_vdd_low gain=1; 4 values from 2.09 to 4.182
+    row slow_part, met on the schematic: 19.36 uV (at most 20) at x_ff_hot_vdd_low; 4 values from 6.357 to 19.36
+    row slow_part_x8, met on the schematic: 0 uV (at most 20) at x_ss_cold_vpix_high gain=8; 4 values from 0 to 0
+    Not a sign-off. Schematic of bias, cds_switches; runs in build/record/crossings/settle/spec
+
+## stab
+
+    stab x_ss_cold_vpix_high: crossing_main_mhz=30.83, pm_main_deg=93.35, crossing_boostn_mhz=136.07, pm_boostn_deg=70.41, crossing_boostp_mhz=123.89, pm_boostp_deg=61.58, crossing_boostn_in_mhz=148.66, pm_boostn_in_deg=65.87, crossing_boostp_in_mhz=129.72, pm_boostp_in_deg=60.03, crossing_az_mhz=139.55, pm_az_deg=70.13, crossing_boostn_az_mhz=145.05, pm_boostn_az_deg=65.13, crossing_boostp_az_mhz=125.4, pm_boostp_az_deg=58.74, crossing_boostn_az_in_mhz=157.32, pm_boostn_az_in_deg=60.55, crossing_boostp_az_in_mhz=131.36, pm_boostp_az_in_deg=56.94, crossing_az_pixel_mhz=153.08, pm_az_pixel_deg=60.9, crossing_boostn_az_pixel_mhz=147.45, pm_boostn_az_pixel_deg=64.09, crossing_boostp_az_pixel_mhz=125.61, pm_boostp_az_pixel_deg=58.63, crossing_boostn_az_pixel_in_mhz=159.43, pm_boostn_az_pixel_in_deg=59.55, crossing_boostp_az_pixel_in_mhz=131.61, pm_boostp_az_pixel_in_deg=56.81 and 2 more
+    stab x_ff_cold: crossing_main_mhz=32.26, pm_main_deg=91.74, crossing_boostn_mhz=138.86, pm_boostn_deg=71.14, crossing_boostp_mhz=139.36, pm_boostp_deg=60.37, crossing_boostn_in_mhz=151.74, pm_boostn_in_deg=66.95, crossing_boostp_in_mhz=145.87, pm_boostp_in_deg=58.88, crossing_az_mhz=163.04, pm_az_deg=65.39, crossing_boostn_az_mhz=148.78, pm_boostn_az_deg=65.59, crossing_boostp_az_mhz=141.86, pm_boostp_az_deg=57.5, crossing_boostn_az_in_mhz=161.22, pm_boostn_az_in_deg=61.29, crossing_boostp_az_in_mhz=148.53, pm_boostp_az_in_deg=55.73, crossing_az_pixel_mhz=173.19, pm_az_pixel_deg=58.39, crossing_boostn_az_pixel_mhz=150.95, pm_boostn_az_pixel_deg=64.81, crossing_boostp_az_pixel_mhz=141.99, pm_boostp_az_pixel_deg=57.43, crossing_boostn_az_pixel_in_mhz=163.17, pm_boostn_az_pixel_in_deg=60.52, crossing_boostp_az_pixel_in_mhz=148.68, pm_boostp_az_pixel_in_deg=55.64 and 2 more
+    stab x_ff_hot_vdd_low: crossing_main_mhz=25.36, pm_main_deg=90.37, crossing_boostn_mhz=104.47, pm_boostn_deg=75.73, crossing_boostp_mhz=98.05, pm_boostp_deg=63.14, crossing_boostn_in_mhz=114.84, pm_boostn_in_deg=71.29, crossing_boostp_in_mhz=102.78, pm_boostp_in_deg=61.97, crossing_az_mhz=103.78, pm_az_deg=68.61, crossing_boostn_az_mhz=75.85, pm_boostn_az_deg=77.82, crossing_boostp_az_mhz=100.67, pm_boostp_az_deg=60.11, crossing_boostn_az_in_mhz=83.18, pm_boostn_az_in_deg=74.09, crossing_boostp_az_in_mhz=105.52, pm_boostp_az_in_deg=58.7, crossing_az_pixel_mhz=115.34, pm_az_pixel_deg=61.2, crossing_boostn_az_pixel_mhz=77.1, pm_boostn_az_pixel_deg=77.49, crossing_boostp_az_pixel_mhz=100.88, pm_boostp_az_pixel_deg=60.02, crossing_boostn_az_pixel_in_mhz=84.4, pm_boostn_az_pixel_in_deg=73.62, crossing_boostp_az_pixel_in_mhz=105.75, pm_boostp_az_pixel_in_deg=58.58 and 2 more
+    stab x_ss_hot_bcs: crossing_main_mhz=24.57, pm_main_deg=90.45, crossing_boostn_mhz=103.12, pm_boostn_deg=75.07, crossing_boostp_mhz=92.99, pm_boostp_deg=63.58, crossing_boostn_in_mhz=113.33, pm_boostn_in_deg=70.41, crossing_boostp_in_mhz=97.5, pm_boostp_in_deg=62.26, crossing_az_mhz=113.78, pm_az_deg=62.55, crossing_boostn_az_mhz=108.19, pm_boostn_az_deg=68.93, crossing_boostp_az_mhz=94.66, pm_boostp_az_deg=60.05, crossing_boostn_az_in_mhz=117.61, pm_boostn_az_in_deg=64.19, crossing_boostp_az_in_mhz=99.32, pm_boostp_az_in_deg=58.36, crossing_az_pixel_mhz=125.59, pm_az_pixel_deg=53.81, crossing_boostn_az_pixel_mhz=110.69, pm_boostn_az_pixel_deg=67.84, crossing_boostp_az_pixel_mhz=95, pm_boostp_az_pixel_deg=59.95, crossing_boostn_az_pixel_in_mhz=119.94, pm_boostn_az_pixel_in_deg=63.06, crossing_boostp_az_pixel_in_mhz=99.74, pm_boostp_az_pixel_in_deg=58.23 and 2 more
+    stab x_ss_cold_vpix_high gain=1: crossing_main_mhz=64.69, pm_main_deg=89.43, crossing_boostn_mhz=140.68, pm_boostn_deg=68.09, crossing_boostp_mhz=124.17, pm_boostp_deg=60.85, ratio_boostn_main=2.17, ratio_boostp_main=1.92
+    stab x_ff_cold gain=1: crossing_main_mhz=69.36, pm_main_deg=87.98, crossing_boostn_mhz=144.1, pm_boostn_deg=68.68, crossing_boostp_mhz=139.49, pm_boostp_deg=59.78, ratio_boostn_main=2.08, ratio_boostp_main=2.01
+    stab x_ff_hot_vdd_low gain=1: crossing_main_mhz=53.51, pm_main_deg=86.95, crossing_boostn_mhz=108.47, pm_boostn_deg=73.14, crossing_boostp_mhz=98.24, pm_boostp_deg=62.47, ratio_boostn_main=2.03, ratio_boostp_main=1.84
+    stab x_ss_hot_bcs gain=1: crossing_main_mhz=51.7, pm_main_deg=86.83, crossing_boostn_mhz=106.95, pm_boostn_deg=72.48, crossing_boostp_mhz=93.17, pm_boostp_deg=62.85, ratio_boostn_main=2.07, ratio_boostp_main=1.8
+    stab x_ss_cold_vpix_high gain=2: crossing_main_mhz=47.65, pm_main_deg=92.06, crossing_boostn_mhz=138.36, pm_boostn_deg=69.13, crossing_boostp_mhz=123.98, pm_boostp_deg=61.19, ratio_boostn_main=2.9, ratio_boostp_main=2.6
+    stab x_ff_cold gain=2: crossing_main_mhz=50.46, pm_main_deg=90.4, crossing_boostn_mhz=141.38, pm_boostn_deg=69.79, crossing_boostp_mhz=139.36, pm_boostp_deg=60.07, ratio_boostn_main=2.8, ratio_boostp_main=2.76
+    stab x_ff_hot_vdd_low gain=2: crossing_main_mhz=39.2, pm_main_deg=88.96, crossing_boostn_mhz=106.37, pm_boostn_deg=74.31, crossing_boostp_mhz=98.09, pm_boostp_deg=62.8, ratio_boostn_main=2.71, ratio_boostp_main=2.5
+    stab x_ss_hot_bcs gain=2: crossing_main_mhz=37.92, pm_main_deg=88.94, crossing_boostn_mhz=104.92, pm_boostn_deg=73.66, crossing_boostp_mhz=93.02, pm_boostp_deg=63.2, ratio_boostn_main=2.77, ratio_boostp_main=2.45
+    stab x_ss_cold_vpix_high gain=8: crossing_main_mhz=18.18, pm_main_deg=93.04, crossing_boostn_mhz=134.24, pm_boostn_deg=71.58, crossing_boostp_mhz=123.9, pm_boostp_deg=61.89, ratio_boostn_main=7.38, ratio_boostp_main=6.81
+    stab x_ff_cold gain=8: crossing_main_mhz=18.89, pm_main_deg=91.82, crossing_boostn_mhz=137.06, pm_boostn_deg=72.33, crossing_boostp_mhz=139.46, pm_boostp_deg=60.59, ratio_boostn_main=7.25, ratio_boostp_main=7.38
+    stab x_ff_hot_vdd_low gain=8: crossing_main_mhz=14.99, pm_main_deg=90.82, crossing_boostn_mhz=103.14, pm_boostn_deg=76.96, crossing_boostp_mhz=98.11, pm_boostp_deg=63.4, ratio_boostn_main=6.88, ratio_boostp_main=6.54
+    stab x_ss_hot_bcs gain=8: crossing_main_mhz=14.53, pm_main_deg=90.93, crossing_boostn_mhz=101.83, pm_boostn_deg=76.28, crossing_boostp_mhz=93.05, pm_boostp_deg=63.87, ratio_boostn_main=7.01, ratio_boostp_main=6.4
+    row pm_main, met on the schematic: 90.37 deg (at least 60) at x_ff_hot_vdd_low; 4 values from 90.37 to 93.35
+    row pm_autozero, met on the schematic: 62.55 deg (at least 45) at x_ss_hot_bcs; 4 values from 62.55 to 70.13
+    row pm_boost_ncascode, met on the schematic: 70.41 deg (at least 55) at x_ss_cold_vpix_high; 4 values from 70.41 to 75.73
+    row pm_boost_pcascode, met on the schematic: 60.37 deg (at least 55) at x_ff_cold; 4 values from 60.37 to 63.58
+    row pm_main_x1, met on the schematic: 86.83 deg (at least 60) at x_ss_hot_bcs gain=1; 4 values from 86.83 to 89.43
+    row pm_main_x2, met on the schematic: 88.94 deg (at least 60) at x_ss_hot_bcs gain=2; 4 values from 88.94 to 92.06
+    row pm_main_x8, met on the schematic: 90.82 deg (at least 60) at x_ff_hot_vdd_low gain=8; 4 values from 90.82 to 93.04
+    row pm_autozero_pixel, met on the schematic: 53.81 deg (at least 45) at x_ss_hot_bcs; 4 values from 53.81 to 61.2
+    row pm_boost_ncascode_autozero, met on the schematic: 65.13 deg (at least 55) at x_ss_cold_vpix_high; 4 values from 65.13 to 77.82
+    row pm_boost_pcascode_autozero, met on the schematic: 57.5 deg (at least 55) at x_ff_cold; 4 values from 57.5 to 60.11
+    row pm_boost_ncascode_autozero_pixel, met on the schematic: 64.09 deg (at least 55) at x_ss_cold_vpix_high; 4 values from 64.09 to 77.49
+    row pm_boost_pcascode_autozero_pixel, met on the schematic: 57.43 deg (at least 55) at x_ff_cold; 4 values from 57.43 to 60.02
+    row pm_boost_ncascode_input, met on the schematic: 65.87 deg (at least 55) at x_ss_cold_vpix_high; 4 values from 65.87 to 71.29
+    row pm_boost_pcascode_input, met on the schematic: 58.88 deg (at least 55) at x_ff_cold; 4 values from 58.88 to 62.26
+    row pm_boost_ncascode_autozero_input, met on the schematic: 60.55 deg (at least 55) at x_ss_cold_vpix_high; 4 values from 60.55 to 74.09
+    row pm_boost_pcascode_autozero_input, met on the schematic: 55.73 deg (at least 55) at x_ff_cold; 4 values from 55.73 to 58.7
+    row pm_boost_ncascode_autozero_pixel_input, met on the schematic: 59.55 deg (at least 55) at x_ss_cold_vpix_high; 4 values from 59.55 to 73.62
+    row pm_boost_pcascode_autozero_pixel_input, met on the schematic: 55.64 deg (at least 55) at x_ff_cold; 4 values from 55.64 to 58.58
+    Not a sign-off. Schematic of lv_inv, lv_nand2, lv_nor3, lv_delay, tgate and 7 more; runs in build/record/crossings/stab/spec
+
+## startup
+
+    startup x_ss_cold_vpix_high: t90=9e-07, tready=1.0143e-06, ready_us=0.11428
+    startup x_ff_cold: t90=9e-07, tready=1.0086e-06, ready_us=0.10863
+    startup x_ff_hot_vdd_low: t90=9e-07, tready=1.0319e-06, ready_us=0.13194
+    startup x_ss_hot_bcs: t90=9e-07, tready=1.0367e-06, ready_us=0.13674
+    row startup, met on the schematic: 0.136738 us (at most 5) at x_ss_hot_bcs; 4 values from 0.10863 to 0.13674
+    Not a sign-off. Schematic of bias, cds_switches; runs in build/record/crossings/startup/spec
+
+## offset
+
+    offset x_ss_cold_vpix_high mismatch: held_v=0.39984..0.40118(sigma 0.000376), vref_v=0.4, gain_v=4, offset_mv=-0.04045..0.295(sigma 0.094)
+    offset x_ff_cold mismatch: held_v=0.39958..0.40139(sigma 0.000495), vref_v=0.4, gain_v=4, offset_mv=-0.10477..0.34797(sigma 0.124)
+    offset x_ff_hot_vdd_low mismatch: held_v=0.39908..0.40074(sigma 0.000422), vref_v=0.4, gain_v=4, offset_mv=-0.22925..0.18427(sigma 0.106)
+    offset x_ss_hot_bcs mismatch: held_v=0.39942..0.40079(sigma 0.000369), vref_v=0.4, gain_v=4, offset_mv=-0.14388..0.1976(sigma 0.0922)
+    offset x_ss_cold_vpix_high gain=1 mismatch: held_v=0.39977..0.40038(sigma 0.000186), vref_v=0.4, gain_v=1, offset_mv=-0.2348..0.3765(sigma 0.186)
+    offset x_ff_cold gain=1 mismatch: held_v=0.39953..0.40032(sigma 0.000229), vref_v=0.4, gain_v=1, offset_mv=-0.4708..0.3201(sigma 0.229)
+    offset x_ff_hot_vdd_low gain=1 mismatch: held_v=0.3997..0.40041(sigma 0.000207), vref_v=0.4, gain_v=1, offset_mv=-0.2982..0.4054(sigma 0.207)
+    offset x_ss_hot_bcs gain=1 mismatch: held_v=0.39987..0.40042(sigma 0.00018), vref_v=0.4, gain_v=1, offset_mv=-0.1325..0.4222(sigma 0.18)
+    offset x_ss_cold_vpix_high gain=8 mismatch: held_v=0.39958..0.40216(sigma 0.000679), vref_v=0.4, gain_v=8, offset_mv=-0.05195..0.26949(sigma 0.0849)
+    offset x_ff_cold gain=8 mismatch: held_v=0.39916..0.40264(sigma 0.000916), vref_v=0.4, gain_v=8, offset_mv=-0.1044..0.33045(sigma 0.115)
+    offset x_ff_hot_vdd_low gain=8 mismatch: held_v=0.3981..0.40125(sigma 0.000769), vref_v=0.4, gain_v=8, offset_mv=-0.23744..0.15686(sigma 0.0961)
+    offset x_ss_hot_bcs gain=8 mismatch: held_v=0.39865..0.40129(sigma 0.000674), vref_v=0.4, gain_v=8, offset_mv=-0.16912..0.1616(sigma 0.0843)
+    row offset, met on the schematic: 0.4711528 mV (at least -1.5, at most 1.5) at x_ff_cold, 3sigma of 30 samples; 8 values from -0.34195 to 0.47115
+    row offset_x1, met on the schematic: -0.74605 mV (at least -1.5, at most 1.5) at x_ff_cold gain=1, 3sigma of 30 samples; 8 values from -0.74605 to 0.68724
+    row offset_x8, met on the schematic: 0.4245395 mV (at least -1.5, at most 1.5) at x_ff_cold gain=8, 3sigma of 30 samples; 8 values from -0.34349 to 0.42454
+    row offset_extremes, met on the schematic: 0.4711528 mV (at least -1.5, at most 1.5) at x_ff_cold, 3sigma of 30 samples; 8 values from -0.34195 to 0.47115
+    Not a sign-off. Schematic of bias, cds_switches; runs in build/record/crossings/offset/spec
+
+## channel
+
+    channel x_ss_cold_vpix_high: trel=2.0404e-06..9.8405e-06, thold=2.8005e-06..1.06e-05, ttx=2.5005e-06..1.0301e-05, ttxrise=2.3005e-06..1.01e-05, colrel=1.2779..1.4024, colhold=0.90568..1.4008, heldv=0.40652..1.0868, vrefv=0.4, heldedge=0.40617..1.0865, quiet=0.14768..1.0038, after=0.14448..1.004, edge=0.14768..1.0038, e_vdd=-4.1882e-10, e_vpix=-4.2388e-11, dark_mv=1.563, half_mv=51.165, full_mv=102.51, err_mv=0.21845, power_uw=161.55, recover_ns=200.66, err_modes_mv=0.51145, e_row=-1.4113e-10..-1.3635e-10, e_rowpix=-1.4205e-11..-1.3989e-11, power_x8_uw=158.91, power_x2_uw=161.93, power_x1_uw=162.5
+    channel x_ff_cold: trel=2.0405e-06..9.8405e-06, thold=2.8006e-06..1.06e-05, ttx=2.5007e-06..1.03e-05, ttxrise=2.3005e-06..1.0101e-05, colrel=1.4762..1.6882, colhold=1.0917..1.6876, heldv=0.40679..1.1941, vrefv=0.4, heldedge=0.40662..1.194, quiet=0.15001..1.0887, after=0.14529..1.0898, edge=0.15001..1.0887, e_vdd=-4.7109e-10, e_vpix=-4.8658e-11, dark_mv=0.581, half_mv=50.626, full_mv=103.55, err_mv=1.1933, power_uw=197.11, recover_ns=173.9, err_modes_mv=1.6416, e_row=-1.586e-10..-1.5362e-10, e_rowpix=-1.6242e-11..-1.6059e-11, power_x8_uw=193.87, power_x2_uw=197.49, power_x1_uw=198.19
+    channel x_ff_hot_vdd_low: trel=2.0405e-06..9.8406e-06, thold=2.8004e-06..1.0601e-05, ttx=2.5006e-06..1.03e-05, ttxrise=2.3005e-06..1.01e-05, colrel=1.0696..1.1004, colhold=0.71327..1.0929, heldv=0.40807..1.0894, vrefv=0.4..0.4, heldedge=0.40785..1.0894, quiet=0.22681..0.90968, after=0.2107..0.91394, edge=0.22681..0.90968, e_vdd=-4.5858e-10, e_vpix=-4.5827e-11, dark_mv=2.117, half_mv=48.612, full_mv=99.108, err_mv=0.15282, power_uw=169.3, recover_ns=224.39, err_modes_mv=0.2696, e_row=-1.5437e-10..-1.4824e-10, e_rowpix=-1.537e-11..-1.5107e-11, power_x8_uw=165.46, power_x2_uw=170.01, power_x1_uw=170.23
+    channel x_ss_hot_bcs: trel=2.0404e-06..9.8405e-06, thold=2.8005e-06..1.0601e-05, ttx=2.5006e-06..1.03e-05, ttxrise=2.3004e-06..1.01e-05, colrel=0.87545..0.89184, colhold=0.53277..0.8765, heldv=0.40775..1.0602, vrefv=0.4, heldedge=0.40738..1.0599, quiet=0.22762..0.94454, after=0.21234..0.94463, edge=0.22762..0.94454, e_vdd=-4.2791e-10, e_vpix=-4.2053e-11, dark_mv=1.97, half_mv=47.797, full_mv=96.665, err_mv=0.10547, power_uw=157.43, recover_ns=233.3, err_modes_mv=0.3238, e_row=-1.4418e-10..-1.4009e-10, e_rowpix=-1.4095e-11..-1.3844e-11, power_x8_uw=155.38, power_x2_uw=158.12, power_x1_uw=158.38
+    row function_typical, met on the schematic: 1.1933 mV (at most 2) at x_ff_cold; 4 values from 0.10547 to 1.1933
+    row function, met on the schematic: 1.1933 mV (at most 2) at x_ff_cold; 4 values from 0.10547 to 1.1933
+    row power, missed on the schematic: 197.112 uW (at most 180) at x_ff_cold; 4 values from 157.43 to 197.11, 1 outside
+    (power is specified at tt only, so its crossing values are recorded and not judged)
+    row function_modes, met on the schematic: 1.6416 mV (at most 2) at x_ff_cold; 4 values from 0.2696 to 1.6416
+    row power_x1, missed on the schematic: 198.185 uW (at most 180) at x_ff_cold; 4 values from 158.38 to 198.19, 1 outside
+    (power is specified at tt only, so its crossing values are recorded and not judged)
+    row power_x2, missed on the schematic: 197.491 uW (at most 180) at x_ff_cold; 4 values from 158.12 to 197.49, 1 outside
+    (power is specified at tt only, so its crossing values are recorded and not judged)
+    row power_x8, missed on the schematic: 193.87 uW (at most 180) at x_ff_cold; 4 values from 155.38 to 193.87, 1 outside
+    (power is specified at tt only, so its crossing values are recorded and not judged)
+    row transfer_recovery, met on the schematic: 233.296 ns (at most 300) at x_ss_hot_bcs; 4 values from 173.9 to 233.3
+    Not a sign-off. Schematic of column_sink, bias, level_shifter, cds_switches; runs in build/record/crossings/channel/spec
+
+1 failed runs or missed rows

@@ -8,14 +8,14 @@
 | model | build/record/ramp/model | `signoff sim signoff/readout.toml model --corner tt --out build/record/ramp/model`, the model bench on the extracted view, which gives the parameters |
 | ramp | build/record/ramp/ramp_1024.txt | benches/model_tb.sv in MODE 1 with those parameters: READS 1024, column swing 0 to 100 mV, SETTLE_NS 500, STEP_NS 0.02 |
 
-Only tt on the extracted view was run. The ramp runs on the model alone, with no transistor ramp beside it, no other corner and no mismatch. The model bench's own 64-read ramp uses STEP_NS 0.01; this ramp takes 0.02 to halve its run time.
+Only tt on the extracted view was run. The ramp runs on the model alone, with no transistor ramp beside it, no other corner and no mismatch. The model bench's own 64-read ramp uses STEP_NS 0.05, where its INL at tt and ff_hot equals that at 0.01; this ramp takes 0.02.
 
 ## model bench
 
-    model tt: doublet_residue=0.087571, gbw_mhz=157.75, slew_v_us=31.56, gain=3.9988, transistor_err60_uv=39.477, err60_uv=38.935, err60_diff_uv=-0.542, agree_pct=0.0005, inl_pct=0.000668
-    row model_agreement, met on the schematic: 0.0005 % (at most 0.02) at tt
-    row inl, met on the schematic: 0.000668 % (at most 0.05) at tt
-    row model_settle, met on the schematic: 38.935 uV (at most 200) at tt
+    model tt: doublet_residue=0.0059, gbw_mhz=157.68, slew_v_us=31.55, gain=3.9987, transistor_err60_uv=31.223, err60_uv=28.748, err60_diff_uv=-2.475, agree_pct=0.00097, inl_pct=0.000704
+    row model_agreement, met on the schematic: 0.00097 % (at most 0.02) at tt
+    row inl, met on the schematic: 0.000704 % (at most 0.05) at tt
+    row model_settle, met on the schematic: 28.748 uV (at most 200) at tt
     Not a sign-off. Schematic of lv_inv, lv_nand2, lv_nor3, lv_delay, tgate and 6 more; runs in build/record/ramp/model/spec
 
 ## results
@@ -24,27 +24,27 @@ INL is the worst deviation of the output swing (held after the step less held be
 
 | figure | value | limit | run |
 |---|---|---|---|
-| INL, 1024 reads | 0.000668 % of full scale, at read 406 | 0.05 % (row inl, stretch) | build/record/ramp/ramp_1024.txt |
-| DNL, 1024 reads | -0.000037 steps, from read 0 to 1 | none | build/record/ramp/ramp_1024.txt |
-| endpoint gain, 1024 reads | 3.99864 | none | build/record/ramp/ramp_1024.txt |
-| INL, 64 reads of the model bench | 0.000668 % of full scale | 0.05 % (row inl, stretch) | build/record/ramp/model/spec/model/tt |
+| INL, 1024 reads | 0.000705 % of full scale, at read 413 | 0.05 % (row inl, stretch) | build/record/ramp/ramp_1024.txt |
+| DNL, 1024 reads | -0.000040 steps, from read 1 to 2 | none | build/record/ramp/ramp_1024.txt |
+| endpoint gain, 1024 reads | 3.99861 | none | build/record/ramp/ramp_1024.txt |
+| INL, 64 reads of the model bench | 0.000704 % of full scale | 0.05 % (row inl, stretch) | build/record/ramp/model/spec/model/tt |
 
 Worst reads against the endpoint line, from build/record/ramp/ramp_1024.txt:
 
 | read | column step (mV) | output swing (mV) | deviation (uV at the output) | deviation (% of full scale) |
 |---|---|---|---|---|
-| 406 | 39.6872 | 158.6985 | -2.672 | -0.000668 |
-| 413 | 40.3715 | 161.4347 | -2.671 | -0.000668 |
-| 409 | 39.9804 | 159.8712 | -2.671 | -0.000668 |
+| 413 | 40.3715 | 161.4333 | -2.818 | -0.000705 |
+| 406 | 39.6872 | 158.6973 | -2.817 | -0.000705 |
+| 409 | 39.9804 | 159.8699 | -2.817 | -0.000705 |
 
 Worst steps, from build/record/ramp/ramp_1024.txt:
 
 | from read | to read | output step (uV) | DNL (steps) |
 |---|---|---|---|
-| 0 | 1 | 390.859 | -0.000037 |
-| 2 | 3 | 390.859 | -0.000037 |
-| 4 | 5 | 390.859 | -0.000037 |
+| 1 | 2 | 390.855 | -0.000040 |
+| 5 | 6 | 390.855 | -0.000040 |
+| 0 | 1 | 390.856 | -0.000038 |
 
-The 1024-read INL of 0.000668 % is within the specification's limit of 0.05 % of full scale. The row inl is a stretch row, judged on the model bench's 64-read ramp (0.000668 % in build/record/ramp/model/spec/model/tt), so this record gates nothing.
+The 1024-read INL of 0.000705 % is within the specification's limit of 0.05 % of full scale. The row inl is a stretch row, judged on the model bench's 64-read ramp (0.000704 % in build/record/ramp/model/spec/model/tt), so this record gates nothing.
 
 0 missed rows
