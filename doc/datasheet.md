@@ -6,11 +6,12 @@ pixel's reset and signal levels, times four, on a 200 fF load for the column ADC
 8 are selected by a static input of the sequencer. It runs from a
 1.2 V readout supply and a 3.3 V pixel supply on the IHP SG13G2 process. The amplifier is an
 auto-zeroed capacitive stage (400 fF in, 100 fF feedback) around a single-ended gain-boosted cascode
-OTA. Each booster's unity-gain frequency was placed by the sizing procedure at 0.30 to 0.35 of the
-cascode-node pole that it drives, above the closed-loop bandwidth, so the doublets of the boosted
-cascode settle within the 60 ns budget. A
-100 mV column swing moves the held output from the 0.4 V reference to 0.8 V, settled to 0.05% of
-full scale 60 ns after the step.
+OTA. Each booster's unity-gain frequency sits at 0.27 to 0.31 of the cascode-node pole that it
+drives in the sizing benches at tt, ff_hot and ss_cold, above the closed-loop bandwidth of the
+amplify phase, so the doublets of the boosted cascode settle within the 60 ns budget. In auto-zero
+the OTA is in unity feedback and the booster loops cross beside the main loop, where their margins
+are held as rows of their own. A 100 mV column swing moves the held output from the 0.4 V
+reference to 0.8 V, settled to 0.05% of full scale 60 ns after the step.
 
 ## Block diagram
 
@@ -101,16 +102,17 @@ of the mismatch rows, which hold x1, x4 and x8.
 
 | Mode | Closed-loop gain | Settling to 0.05% (ns) | Settling to 0.01% (ns) | Tail (uV) | Main-loop margin (deg) | Booster crossings over the main one | Offset, mean and 3 sigma (mV) | Noise at the column (uV) | Power at tt (uW) |
 |---|---|---|---|---|---|---|---|---|---|
-| x1 | 0.9999 to 1 | 31.86 | 39.53 | 7.2216 | 86.47 | 1.8300 | -1.0234 | 720.1 | 176.3 |
-| x2 | 1.9994 to 1.9996 | 38.06 | 44.06 | 14.34 | 88.72 | 2.4800 | not run | 546.0 | 175.8 |
-| x4 | 3.9960 to 3.9968 | 54.15 | 72.42 | 28.62 | 90.17 | 3.7900 | 0.4336 | 462.3 | 175.3 |
-| x8 | 7.9820 to 7.9854 | 87.64 | 406.1 | 57.52 | 90.65 | 6.3700 | 0.3739 | 421.5 | 172.8 |
+| x1 | 0.9999 to 1 | 32.11 | 35.61 | 7.1572 | 87.11 | 1.8500 | -0.8117 | 697.0 | 176.3 |
+| x2 | 1.9994 to 1.9995 | 38.07 | 43.07 | 14.35 | 89.11 | 2.4900 | not run | 523.9 | 175.8 |
+| x4 | 3.9960 to 3.9968 | 54.17 | 67.47 | 28.71 | 90.44 | 3.8100 | -0.4112 | 438.7 | 175.3 |
+| x8 | 7.9819 to 7.9853 | 87.66 | 410.7 | 57.95 | 90.85 | 6.3900 | -0.394 | 396.1 | 172.8 |
 
-x8 halves the feedback factor of x4, so its main loop crosses at 14.5 to 18.1 MHz and settles with
-an 8.8 to 11 ns time constant. Its settling is held at 100 ns, and the stretch row at 60 ns is
-missed. At ss_hot the output step's kick on vbpl leaves a slow part of 67.1 uV at 60 ns with
-15.4 ns at x8, against the project's own 20 uV row, which stays open. x1, x2 and x4 show no slow
-part above 6 uV at any corner. The settling to 0.01% at x8 is set by the summing node's leakage,
+x8 halves the feedback factor of x4, so its main loop crosses at 14.6 to 18.2 MHz and settles with
+an 8.7 to 10.9 ns time constant. Its settling is held at 100 ns, and the stretch row at 60 ns is
+missed. The output step's kick on vbpl recovers in 10 to 15 ns. The fit of the slow part resolves
+it as 7.9 to 13.8 uV at 60 ns at x4 and 2.7 to 6.5 uV at x1 and x2, and at x8 takes it as one
+with the main pole at every corner, so slow_part_x8 reads 0 there (Design failures, 'Slow part at
+x8 and ss_hot after the gain repair'). The settling to 0.01% at x8 is set by the summing node's leakage,
 which moves the held output by about 60 uV over the microsecond at ff_hot.
 
 ## Timing
@@ -130,7 +132,7 @@ hold, with local gaps of about 1 ns.
 
 ## Characteristics
 
-The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.14 V, 3.0 V, -20 C), ss_hot (1.14 V, 3.0 V, 85 C) and ff_hot (1.26 V, 3.6 V, 85 C). The figures come from two sign-off runs of this revision, `signoff run signoff/readout.toml` (extracted view, verdict OPEN) and the same configuration with the schematic view (`make check` runs both; verdict PASS). A verdict of SIGNOFF OPEN means that every failed item is on the pending list, signoff/pending.
+The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.14 V, 3.0 V, -20 C), ss_hot (1.14 V, 3.0 V, 85 C) and ff_hot (1.26 V, 3.6 V, 85 C). The figures come from two sign-off runs of this revision, `signoff run signoff/readout.toml` (extracted view, verdict PASS) and the same configuration with the schematic view (`make check` runs both; verdict PASS). A verdict of SIGNOFF OPEN means that every failed item is on the pending list, signoff/pending.
 
 Each figure names its view. In the extracted view, ota (with both boosters) and cds_caps are the
 netlists extracted from their layouts with wiring capacitance, and every other block is a schematic
@@ -142,32 +144,32 @@ slow and fast Liberty corners.
 
 | Row | Limit | View | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| Output error 60 ns after a full-scale column step, against its 1 us value | at most 200 uV | extracted | 39.45 | 21.98 | 84.25 | 80.82 |
-| Output error 60 ns after a full-scale column step, against its 1 us value | at most 200 uV | schematic | 13.72 | 6.0546 | 11.07 | 35.37 |
-| Largest output excursion from 150 ns to 1 us, against its 1 us value | at most 40 uV | extracted | 10.81 | 4.9064 | 3.4218 | 28.62 |
-| Largest output excursion from 150 ns to 1 us, against its 1 us value | at most 40 uV | schematic | 11.74 | 5.3059 | 4.1524 | 31.39 |
-| OTA open-loop DC gain, lowest over output 0.4 to 0.8 V | at least 80 dB | extracted | 85.39 | 86.73 | 81.79 | 82.85 |
-| OTA open-loop DC gain, lowest over output 0.4 to 0.8 V | at least 80 dB | schematic | 85.39 | 86.73 | 81.79 | 82.84 |
+| Output error 60 ns after a full-scale column step, against its 1 us value | at most 200 uV | extracted | 31.22 | 16.54 | 77.07 | 70.87 |
+| Output error 60 ns after a full-scale column step, against its 1 us value | at most 200 uV | schematic | 12.35 | 5.6285 | 8.9685 | 33.62 |
+| Largest output excursion from 150 ns to 1 us, against its 1 us value | at most 40 uV | extracted | 10.98 | 4.8626 | 3.4784 | 28.71 |
+| Largest output excursion from 150 ns to 1 us, against its 1 us value | at most 40 uV | schematic | 11.63 | 5.2933 | 3.8115 | 31.39 |
+| OTA open-loop DC gain, lowest over output 0.4 to 0.8 V | at least 80 dB | extracted | 85.16 | 86.58 | 81.67 | 82.61 |
+| OTA open-loop DC gain, lowest over output 0.4 to 0.8 V | at least 80 dB | schematic | 85.16 | 86.58 | 81.67 | 82.60 |
 | Closed-loop gain, settled output swing over column swing | 3.96 to 4.04 | extracted | 3.9966 | 3.9968 | 3.9962 | 3.9960 |
-| Closed-loop gain, settled output swing over column swing | 3.96 to 4.04 | schematic | 3.9990 | 3.9991 | 3.9984 | 3.9987 |
-| Phase margin of the main loop at its feedback factor | at least 60 deg | extracted | 91.44 | 93.05 | 91.17 | 90.17 |
-| Phase margin of the main loop at its feedback factor | at least 60 deg | schematic | 92.44 | 94.51 | 92.33 | 90.98 |
-| Phase margin in auto-zero | at least 45 deg | extracted | 52.68 | 53.97 | 53.57 | 58.52 |
-| Phase margin in auto-zero | at least 45 deg | schematic | 54.04 | 56.51 | 56.16 | 58.64 |
-| Phase margin of the booster loop around the NMOS cascode | at least 55 deg | extracted | 67.89 | 64.90 | 70.11 | 70.91 |
-| Phase margin of the booster loop around the NMOS cascode | at least 55 deg | schematic | 60.36 | 56.81 | 62.99 | 63.73 |
-| Phase margin of the booster loop around the PMOS cascode | at least 55 deg | extracted | 61.80 | 61.57 | 63.50 | 62.44 |
-| Phase margin of the booster loop around the PMOS cascode | at least 55 deg | schematic | 65.85 | 65.64 | 67.32 | 66.32 |
-| Time from the supplies at 90% until bias nets and output hold their final values | at most 5 us | extracted | 0.1191 | 0.1173 | 0.1369 | 0.1282 |
-| Time from the supplies at 90% until bias nets and output hold their final values | at most 5 us | schematic | 0.1208 | 0.1188 | 0.1376 | 0.1294 |
-| Whole channel, worst readout error referred to the column, typical corner | at most 2 mV | extracted | 0.1539 |  |  |  |
-| Whole channel, worst readout error referred to the column, typical corner | at most 2 mV | schematic | 0.3157 |  |  |  |
-| Whole channel, worst readout error referred to the column, every corner | at most 2 mV | extracted | 0.1539 | 0.2539 | 0.1428 | 0.0513 |
-| Whole channel, worst readout error referred to the column, every corner | at most 2 mV | schematic | 0.3157 | 0.3713 | 0.2666 | 0.2266 |
+| Closed-loop gain, settled output swing over column swing | 3.96 to 4.04 | schematic | 3.9990 | 3.9990 | 3.9984 | 3.9987 |
+| Phase margin of the main loop at its feedback factor, in the amplify phase | at least 60 deg | extracted | 91.70 | 93.30 | 91.42 | 90.44 |
+| Phase margin of the main loop at its feedback factor, in the amplify phase | at least 60 deg | schematic | 92.68 | 94.73 | 92.57 | 91.23 |
+| Phase margin in auto-zero | at least 45 deg | extracted | 66.64 | 68.28 | 67.12 | 70.48 |
+| Phase margin in auto-zero | at least 45 deg | schematic | 67.61 | 70.13 | 69.08 | 70.54 |
+| Phase margin of the booster loop around the NMOS cascode, in the amplify phase | at least 55 deg | extracted | 72.94 | 70.41 | 74.91 | 75.64 |
+| Phase margin of the booster loop around the NMOS cascode, in the amplify phase | at least 55 deg | schematic | 68.97 | 66.05 | 71.13 | 71.78 |
+| Phase margin of the booster loop around the PMOS cascode, in the amplify phase | at least 55 deg | extracted | 61.81 | 61.58 | 63.51 | 62.45 |
+| Phase margin of the booster loop around the PMOS cascode, in the amplify phase | at least 55 deg | schematic | 66.21 | 66.01 | 67.65 | 66.64 |
+| Time from the supplies at 90% until bias nets and output hold their final values | at most 5 us | extracted | 0.119 | 0.1172 | 0.1367 | 0.1276 |
+| Time from the supplies at 90% until bias nets and output hold their final values | at most 5 us | schematic | 0.1208 | 0.1187 | 0.1376 | 0.1292 |
+| Whole channel, worst readout error referred to the column, typical corner | at most 2 mV | extracted | 0.0584 |  |  |  |
+| Whole channel, worst readout error referred to the column, typical corner | at most 2 mV | schematic | 0.2649 |  |  |  |
+| Whole channel, worst readout error referred to the column, every corner | at most 2 mV | extracted | 0.0584 | 0.1705 | 0.0691 | 0.1487 |
+| Whole channel, worst readout error referred to the column, every corner | at most 2 mV | schematic | 0.2649 | 0.3186 | 0.2027 | 0.1207 |
 | Power per column with pixel and sink, averaged over a row | at most 180 uW | extracted | 175.3 |  |  |  |
 | Power per column with pixel and sink, averaged over a row | at most 180 uW | schematic | 175.3 |  |  |  |
-| Model against transistors, settling error at 60 ns, share of full scale | at most 0.02 % | model, extracted | 0.0005 | 0.00058 | 0.00061 | 0.00246 |
-| Model against transistors, settling error at 60 ns, share of full scale | at most 0.02 % | model, schematic | 0.00066 | 0.00043 | 0.00256 | 0.00115 |
+| Model against transistors, settling error at 60 ns, share of full scale | at most 0.02 % | model, extracted | 0.00097 | 0.00284 | 0.00226 | 0.00324 |
+| Model against transistors, settling error at 60 ns, share of full scale | at most 0.02 % | model, schematic | 0.00214 | 0.00212 | 0.00547 | 0.00147 |
 | Self-checking sequencer bench around the model, failed checks | at most 0 | RTL and model, extracted | 0 |  |  |  |
 | Self-checking sequencer bench around the model, failed checks | at most 0 | RTL and model, schematic | 0 |  |  |  |
 | Icarus reset test, outputs unknown after reset | at most 0 | RTL, extracted run | 0 |  |  |  |
@@ -176,55 +178,77 @@ slow and fast Liberty corners.
 | Stock flow on sg13g2_stdcell, routing and DRC violations | at most 0 | routed sequencer, schematic run | 0 |  |  |  |
 | Worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 ns | routed sequencer, extracted run | 0.148 |  |  |  |
 | Worst setup and hold slack at the slow and fast corners with a 5% derate | at least 0 ns | routed sequencer, schematic run | 0.148 |  |  |  |
-| Noise referred to the column line, an estimate from .noise (stretch) | at most 350 uV | extracted | 433.5 | 390.4 | 462.3 | 448.1 |
-| Noise referred to the column line, an estimate from .noise (stretch) | at most 350 uV | schematic | 437.1 | 393.2 | 461.0 | 446.2 |
-| INL over a ramp on the model, share of full scale (stretch) | at most 0.05 % | model, extracted | 0.000668 | 0.000178 | 0.000567 | 0.00142 |
-| INL over a ramp on the model, share of full scale (stretch) | at most 0.05 % | model, schematic | 0.000644 | 0.000176 | 0.000558 | 0.00137 |
-| Model output error 60 ns after a full-scale column step | at most 200 uV | model, extracted | 38.94 | 24.81 | 88.70 | 74.27 |
-| Model output error 60 ns after a full-scale column step | at most 200 uV | model, schematic | 16.45 | 7.9390 | 21.30 | 40.34 |
-| Time from the transfer gate's fall until the held output stays within 200 uV of its hold value | at most 300 ns | extracted | 209.1 | 194.2 | 248.4 | 230.0 |
-| Time from the transfer gate's fall until the held output stays within 200 uV of its hold value | at most 300 ns | schematic | 191.1 | 178.4 | 230.6 | 210.6 |
+| Noise referred to the column line, an estimate from .noise (stretch) | at most 350 uV | extracted | 405.4 | 365.5 | 438.7 | 434.3 |
+| Noise referred to the column line, an estimate from .noise (stretch) | at most 350 uV | schematic | 406.9 | 367.1 | 437.8 | 432.2 |
+| INL over a ramp on the model, share of full scale (stretch) | at most 0.05 % | model, extracted | 0.000704 | 0.000176 | 0.000538 | 0.00147 |
+| INL over a ramp on the model, share of full scale (stretch) | at most 0.05 % | model, schematic | 0.000679 | 0.000167 | 0.000531 | 0.00141 |
+| Model output error 60 ns after a full-scale column step | at most 200 uV | model, extracted | 28.75 | 28.49 | 70.30 | 61.60 |
+| Model output error 60 ns after a full-scale column step | at most 200 uV | model, schematic | 11.92 | 12.75 | 31.53 | 39.73 |
+| Time from the transfer gate's fall until the held output stays within 200 uV of its hold value | at most 300 ns | extracted | 209.4 | 194.7 | 248.2 | 230.1 |
+| Time from the transfer gate's fall until the held output stays within 200 uV of its hold value | at most 300 ns | schematic | 191.9 | 178.8 | 230.9 | 211.0 |
 | Dark read after a full-scale row less the dark read before it, at the column | -0.5 to 0.5 mV | extracted | -0.017 | 0.0139 | 0.046 | 0.023 |
 | Dark read after a full-scale row less the dark read before it, at the column | -0.5 to 0.5 mV | schematic | -0.017 | 0.0139 | 0.046 | 0.023 |
+| Phase margin in auto-zero with the pixel and the column sink on the column | at least 45 deg | extracted | 57.85 | 58.91 | 56.47 | 63.20 |
+| Phase margin in auto-zero with the pixel and the column sink on the column | at least 45 deg | schematic | 57.38 | 59.34 | 56.79 | 62.31 |
+| Phase margin of the NMOS-cascode booster loop in auto-zero | at least 55 deg | extracted | 67.37 | 64.82 | 69.39 | 78.26 |
+| Phase margin of the NMOS-cascode booster loop in auto-zero | at least 55 deg | schematic | 61.79 | 58.71 | 64.74 | 78.03 |
+| Phase margin of the PMOS-cascode booster loop in auto-zero | at least 55 deg | extracted | 58.75 | 58.53 | 60.09 | 59.77 |
+| Phase margin of the PMOS-cascode booster loop in auto-zero | at least 55 deg | schematic | 63.18 | 62.99 | 64.26 | 63.94 |
+| Phase margin of the NMOS-cascode booster loop in auto-zero with the pixel on the column | at least 55 deg | extracted | 66.35 | 63.68 | 68.01 | 77.98 |
+| Phase margin of the NMOS-cascode booster loop in auto-zero with the pixel on the column | at least 55 deg | schematic | 60.01 | 56.88 | 62.47 | 77.42 |
+| Phase margin of the PMOS-cascode booster loop in auto-zero with the pixel on the column | at least 55 deg | extracted | 58.65 | 58.38 | 59.93 | 59.69 |
+| Phase margin of the PMOS-cascode booster loop in auto-zero with the pixel on the column | at least 55 deg | schematic | 63.09 | 62.86 | 64.13 | 63.86 |
+| Phase margin of the NMOS-cascode booster loop broken at x | at least 55 deg | extracted | 68.51 | 65.87 | 70.25 | 71.19 |
+| Phase margin of the NMOS-cascode booster loop broken at x | at least 55 deg | schematic | 68.97 | 66.05 | 71.13 | 71.78 |
+| Phase margin of the PMOS-cascode booster loop broken at y | at least 55 deg | extracted | 60.37 | 60.03 | 62.19 | 61.20 |
+| Phase margin of the PMOS-cascode booster loop broken at y | at least 55 deg | schematic | 66.21 | 66.01 | 67.65 | 66.64 |
+| Phase margin of the NMOS-cascode booster loop in auto-zero, broken at x | at least 55 deg | extracted | 62.83 | 60.18 | 64.66 | 74.57 |
+| Phase margin of the NMOS-cascode booster loop in auto-zero, broken at x | at least 55 deg | schematic | 61.80 | 58.71 | 64.75 | 78.03 |
+| Phase margin of the PMOS-cascode booster loop in auto-zero, broken at y | at least 55 deg | extracted | 57.00 | 56.69 | 58.41 | 58.29 |
+| Phase margin of the PMOS-cascode booster loop in auto-zero, broken at y | at least 55 deg | schematic | 63.18 | 62.99 | 64.26 | 63.94 |
+| Phase margin of the NMOS-cascode booster loop in auto-zero with the pixel on the column, broken at x | at least 55 deg | extracted | 61.82 | 59.08 | 63.29 | 74.16 |
+| Phase margin of the NMOS-cascode booster loop in auto-zero with the pixel on the column, broken at x | at least 55 deg | schematic | 60.02 | 56.89 | 62.48 | 77.42 |
+| Phase margin of the PMOS-cascode booster loop in auto-zero with the pixel on the column, broken at y | at least 55 deg | extracted | 56.87 | 56.52 | 58.21 | 58.19 |
+| Phase margin of the PMOS-cascode booster loop in auto-zero with the pixel on the column, broken at y | at least 55 deg | schematic | 63.09 | 62.86 | 64.13 | 63.86 |
 | Closed-loop gain at x1, settled output swing over column swing | 0.99 to 1.01 | extracted | 1 | 1 | 0.9999 | 0.9999 |
-| Closed-loop gain at x2, settled output swing over column swing | 1.98 to 2.02 | extracted | 1.9995 | 1.9996 | 1.9994 | 1.9994 |
-| Closed-loop gain at x8, settled output swing over column swing | 7.92 to 8.08 | extracted | 7.9842 | 7.9854 | 7.9830 | 7.9820 |
-| Output error 60 ns after a full-scale column step at x1, against its 1 us value | at most 200 uV | extracted | 7.4283 | 3.5838 | 15.32 | 17.78 |
-| Output error 60 ns after a full-scale column step at x2, against its 1 us value | at most 200 uV | extracted | 8.5828 | 3.2260 | 9.2204 | 22.25 |
-| Output error 100 ns after a full-scale column step at x8, against its 1 us value | at most 200 uV | extracted | 40.62 | 18.49 | 65.66 | 103.3 |
-| Output error 60 ns after a full-scale column step at x8, against its 1 us value (stretch) (stretch) | at most 200 uV | extracted | 1259.8 | 780.5 | 2493.1 | 2041.4 |
-| Largest output excursion from 150 ns to 1 us at x1, against its 1 us value | at most 40 uV | extracted | 2.6895 | 1.2461 | 0.9205 | 7.2216 |
-| Largest output excursion from 150 ns to 1 us at x2, against its 1 us value | at most 40 uV | extracted | 5.3798 | 2.3777 | 1.7855 | 14.34 |
-| Largest output excursion from 150 ns to 1 us at x8, against its 1 us value | at most 80 uV | extracted | 21.77 | 10.06 | 7.3350 | 57.52 |
-| Slow part of the held output at x1, size of the slower fitted exponential 60 ns after the step | at most 20 uV | extracted | 2.7060 | 0 | 5.9660 | 2.4260 |
-| Slow part of the held output at x4, size of the slower fitted exponential 60 ns after the step | at most 20 uV | extracted | 1.1070 | 1.9250 | 0 | 0 |
-| Slow part of the held output at x8, size of the slower fitted exponential 60 ns after the step | at most 20 uV | extracted | 10.87 | 0 | 67.11 | 0.2133 |
-| Phase margin of the main loop at x1 | at least 60 deg | extracted | 87.65 | 88.66 | 87.48 | 86.47 |
-| Phase margin of the main loop at x2 | at least 60 deg | extracted | 90.05 | 91.56 | 89.70 | 88.72 |
-| Phase margin of the main loop at x8 | at least 60 deg | extracted | 91.61 | 92.88 | 91.45 | 90.65 |
-| Whole channel, worst readout error referred to the column in the x4 dark row after an x8 over-range row, an x2 half-scale row and an x1 full-scale row | at most 2 mV | extracted | 0.5223 | 0.5524 | 0.4364 | 0.4783 |
+| Closed-loop gain at x2, settled output swing over column swing | 1.98 to 2.02 | extracted | 1.9995 | 1.9995 | 1.9994 | 1.9994 |
+| Closed-loop gain at x8, settled output swing over column swing | 7.92 to 8.08 | extracted | 7.9841 | 7.9853 | 7.9829 | 7.9819 |
+| Output error 60 ns after a full-scale column step at x1, against its 1 us value | at most 200 uV | extracted | 2.7545 | 1.2726 | 1.9747 | 7.4053 |
+| Output error 60 ns after a full-scale column step at x2, against its 1 us value | at most 200 uV | extracted | 5.6561 | 2.4925 | 3.3167 | 14.92 |
+| Output error 100 ns after a full-scale column step at x8, against its 1 us value | at most 200 uV | extracted | 40.31 | 18.17 | 65.56 | 103.2 |
+| Output error 60 ns after a full-scale column step at x8, against its 1 us value (stretch) (stretch) | at most 200 uV | extracted | 1287.8 | 793.2 | 2544.4 | 2087.3 |
+| Largest output excursion from 150 ns to 1 us at x1, against its 1 us value | at most 40 uV | extracted | 2.6746 | 1.1887 | 0.8833 | 7.1572 |
+| Largest output excursion from 150 ns to 1 us at x2, against its 1 us value | at most 40 uV | extracted | 5.4624 | 2.4091 | 1.7885 | 14.35 |
+| Largest output excursion from 150 ns to 1 us at x8, against its 1 us value | at most 80 uV | extracted | 21.68 | 9.8536 | 7.5327 | 57.95 |
+| Slow part of the held output at x1, size of the slower fitted exponential 60 ns after the step | at most 20 uV | extracted | 3.1460 | 2.7170 | 3.7390 | 3.3530 |
+| Slow part of the held output at x4, size of the slower fitted exponential 60 ns after the step | at most 20 uV | extracted | 8.2970 | 7.9400 | 13.77 | 9.9500 |
+| Slow part of the held output at x8, size of the slower fitted exponential 60 ns after the step | at most 20 uV | extracted | 0 | 0 | 0 | 0 |
+| Phase margin of the main loop at x1 | at least 60 deg | extracted | 88.29 | 89.29 | 88.06 | 87.11 |
+| Phase margin of the main loop at x2 | at least 60 deg | extracted | 90.44 | 91.94 | 90.07 | 89.11 |
+| Phase margin of the main loop at x8 | at least 60 deg | extracted | 91.79 | 93.04 | 91.64 | 90.85 |
+| Whole channel, worst readout error referred to the column in the x4 dark row after an x8 over-range row, an x2 half-scale row and an x1 full-scale row | at most 2 mV | extracted | 0.4289 | 0.4671 | 0.3467 | 0.3401 |
 | Power per column with pixel and sink over the x1 row | at most 180 uW | extracted | 176.3 |  |  |  |
 | Power per column with pixel and sink over the x2 row | at most 180 uW | extracted | 175.8 |  |  |  |
 | Power per column with pixel and sink over the x8 over-range row | at most 180 uW | extracted | 172.8 |  |  |  |
-| Noise referred to the column line at x1, an estimate from .noise (stretch) (stretch) | at most 350 uV | extracted | 660.6 | 600.3 | 720.1 | 714.7 |
-| Noise referred to the column line at x2, an estimate from .noise (stretch) (stretch) | at most 350 uV | extracted | 506.4 | 456.9 | 546.0 | 537.5 |
-| Noise referred to the column line at x8, an estimate from .noise (stretch) (stretch) | at most 350 uV | extracted | 398.6 | 359.8 | 421.5 | 400.8 |
+| Noise referred to the column line at x1, an estimate from .noise (stretch) (stretch) | at most 350 uV | extracted | 634.5 | 576.9 | 697.0 | 695.8 |
+| Noise referred to the column line at x2, an estimate from .noise (stretch) (stretch) | at most 350 uV | extracted | 480.7 | 434.3 | 523.9 | 522.2 |
+| Noise referred to the column line at x8, an estimate from .noise (stretch) (stretch) | at most 350 uV | extracted | 367.8 | 332.1 | 396.1 | 388.0 |
 
 | Row over fixed-seed mismatch samples | Limit | View | Samples | Corners | Least | Greatest |
 |---|---|---|---|---|---|---|
-| Residual offset referred to the column line, no trim, mean and 3 sigma | -1.5 to 1.5 mV | extracted | 30 | tt | -0.1939 | 0.3864 |
-| Residual offset referred to the column line, no trim, mean and 3 sigma | -1.5 to 1.5 mV | schematic | 30 | tt | -0.0503 | 0.5344 |
-| OTA open-loop DC gain over output 0.4 to 0.8 V, each of 30 mismatch samples | at least 80 dB | extracted | 30 | tt | 83.85 | 86.36 |
-| OTA open-loop DC gain over output 0.4 to 0.8 V, each of 30 mismatch samples | at least 80 dB | schematic | 30 | tt | 83.16 | 86.30 |
-| Output error 60 ns after a full-scale column step, each of 30 mismatch samples | at most 200 uV | extracted | 30 | tt | 31.19 | 49.00 |
-| Output error 60 ns after a full-scale column step, each of 30 mismatch samples | at most 200 uV | schematic | 30 | tt | 12.34 | 15.76 |
-| Closed-loop gain, each of 30 mismatch samples | 3.96 to 4.04 | extracted | 30 | tt | 3.9861 | 4.0068 |
-| Closed-loop gain, each of 30 mismatch samples | 3.96 to 4.04 | schematic | 30 | tt | 3.9888 | 4.0066 |
-| Residual offset at the column, mean and 3 sigma of 30 samples, at the extreme corners | -1.5 to 1.5 mV | extracted | 30 | ff_hot, ss_cold | -0.3138 | 0.4336 |
-| Residual offset at the column, mean and 3 sigma of 30 samples, at the extreme corners | -1.5 to 1.5 mV | schematic | 30 | ff_hot, ss_cold | -0.2163 | 0.5453 |
-| OTA open-loop DC gain over output 0.4 to 0.8 V, each of 30 mismatch samples at ss_hot | at least 80 dB | extracted | 30 | ss_hot | 81.01 | 82.15 |
-| Residual offset at the column at x1, mean and 3 sigma of 30 samples | -1.5 to 1.5 mV | extracted | 30 | ff_hot 3sigma of 30 samples, ss_cold 3sigma of 30 samples, tt 3sigma of 30 samples | -1.0234 | 1.0165 |
-| Residual offset at the column at x8, mean and 3 sigma of 30 samples | -1.5 to 1.5 mV | extracted | 30 | ff_hot 3sigma of 30 samples, ss_cold 3sigma of 30 samples, tt 3sigma of 30 samples | -0.2777 | 0.3739 |
+| Residual offset referred to the column line, no trim, mean and 3 sigma | -1.5 to 1.5 mV | extracted | 30 | tt | -0.2618 | 0.3324 |
+| Residual offset referred to the column line, no trim, mean and 3 sigma | -1.5 to 1.5 mV | schematic | 30 | tt | -0.1089 | 0.5193 |
+| OTA open-loop DC gain over output 0.4 to 0.8 V, each of 30 mismatch samples | at least 80 dB | extracted | 30 | tt | 83.36 | 85.95 |
+| OTA open-loop DC gain over output 0.4 to 0.8 V, each of 30 mismatch samples | at least 80 dB | schematic | 30 | tt | 82.89 | 86.08 |
+| Output error 60 ns after a full-scale column step, each of 30 mismatch samples | at most 200 uV | extracted | 30 | tt | 23.03 | 37.85 |
+| Output error 60 ns after a full-scale column step, each of 30 mismatch samples | at most 200 uV | schematic | 30 | tt | 11.76 | 13.35 |
+| Closed-loop gain, each of 30 mismatch samples | 3.96 to 4.04 | extracted | 30 | tt | 3.9802 | 4.0077 |
+| Closed-loop gain, each of 30 mismatch samples | 3.96 to 4.04 | schematic | 30 | tt | 3.9887 | 4.0066 |
+| Residual offset at the column, mean and 3 sigma of 30 samples, at the extreme corners | -1.5 to 1.5 mV | extracted | 30 | ff_hot, ss_cold | -0.4112 | 0.3377 |
+| Residual offset at the column, mean and 3 sigma of 30 samples, at the extreme corners | -1.5 to 1.5 mV | schematic | 30 | ff_hot, ss_cold | -0.3268 | 0.5106 |
+| OTA open-loop DC gain over output 0.4 to 0.8 V, each of 30 mismatch samples at ss_hot | at least 80 dB | extracted | 30 | ss_hot | 80.86 | 81.97 |
+| Residual offset at the column at x1, mean and 3 sigma of 30 samples | -1.5 to 1.5 mV | extracted | 30 | ff_hot 3sigma of 30 samples, ss_cold 3sigma of 30 samples, tt 3sigma of 30 samples | -0.8117 | 0.596 |
+| Residual offset at the column at x8, mean and 3 sigma of 30 samples | -1.5 to 1.5 mV | extracted | 30 | ff_hot 3sigma of 30 samples, ss_cold 3sigma of 30 samples, tt 3sigma of 30 samples | -0.394 | 0.2964 |
 
 ## Real-number model
 
@@ -232,9 +256,10 @@ model/readout.sv holds the stage as its equations: the charge on the summing nod
 auto-zero release, an integrator of the OTA's gain-bandwidth whose rate is limited by a soft slew
 (the hyperbolic tangent of the linear rate over the slew rate), the finite gain as a function of the
 output level, the two pole-zero pairs that the boosted cascode leaves in the loop, a far pole, and
-the hold switch. The fit of the loop gain finds a slow doublet, 0.5 to 1% apart near 8 to 10 MHz,
-whose tail still shows at 60 ns, and a wide pair near the booster loops' crossings at 100 to
-130 MHz, which shapes the first nanoseconds. The model bench (benches/model.tcl) takes every parameter from block runs at its corner:
+the hold switch. On the extracted view the fit of the loop gain finds a slow doublet, 0.6 to 1%
+apart near 15 to 20 MHz, whose tail still shows at 60 ns, and a wide pair at 87 to 92 and 127 to
+143 MHz, which shapes the first nanoseconds, at tt, ss_hot and ff_hot. At ss_cold it finds no slow
+doublet (model bench of the extracted sign-off run). The model bench (benches/model.tcl) takes every parameter from block runs at its corner:
 ota_dc for the gain at 0.4, 0.6 and 0.8 V, the main loop's double-injection AC run for the
 gain-bandwidth, both pairs and the feedback factor, a double full-scale step for the
 slew rates, the offset deck for the residual offset and the auto-zero level, and the extracted
@@ -242,24 +267,24 @@ capacitor array for cin over cf.
 
 | Parameter, extracted view | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| OTA gain at out 0.4 V (dB) | 85.39 | 86.77 | 81.90 | 82.85 |
-| OTA gain at out 0.6 V (dB) | 86.73 | 87.68 | 83.54 | 84.77 |
-| OTA gain at out 0.8 V (dB) | 86.98 | 86.73 | 81.79 | 85.57 |
-| Gain-bandwidth (MHz) | 157.8 | 167.5 | 135.1 | 146.3 |
-| Feedback factor | 0.1768 | 0.1787 | 0.1789 | 0.1744 |
-| Slow doublet, pole (MHz) | 58.73 | 59.43 | 49.98 | 46.93 |
-| Slow doublet, zero (MHz) | 64.36 | 71.53 | 63.38 | 50.64 |
-| Upper pair, zero (MHz) | 82.64 | 71.53 | 63.38 | 84.27 |
-| Upper pair, pole (MHz) | 204.8 | 217.0 | 184.9 | 193.4 |
-| Far pole (MHz) | 207.7 | 217.0 | 184.9 | 193.4 |
-| Slew rate, rising (V/us) | 55.52 | 54.03 | 52.74 | 56.59 |
-| Slew rate, falling (V/us) | 31.56 | 32.99 | 29.61 | 29.95 |
-| Residual offset at the column (mV) | 0.0703 | 0.1051 | 0.0726 | 0.0264 |
-| Auto-zero level (V) | 0.3976 | 0.4792 | 0.4119 | 0.3056 |
+| OTA gain at out 0.4 V (dB) | 85.16 | 86.58 | 81.72 | 82.61 |
+| OTA gain at out 0.6 V (dB) | 86.51 | 87.51 | 83.37 | 84.52 |
+| OTA gain at out 0.8 V (dB) | 86.80 | 86.61 | 81.67 | 85.34 |
+| Gain-bandwidth (MHz) | 157.7 | 167.3 | 135.0 | 146.3 |
+| Feedback factor | 0.1765 | 0.1785 | 0.1786 | 0.1741 |
+| Slow doublet, pole (MHz) | 18.04 | 108.8 | 14.56 | 19.51 |
+| Slow doublet, zero (MHz) | 18.15 | 80.68 | 14.65 | 19.71 |
+| Upper pair, zero (MHz) | 86.84 | 184.1 | 89.85 | 91.83 |
+| Upper pair, pole (MHz) | 127.3 | 300.8 | 142.7 | 129.5 |
+| Far pole (MHz) | 439.0 | 321.6 | 355.5 | 395.7 |
+| Slew rate, rising (V/us) | 55.27 | 54.26 | 51.71 | 55.22 |
+| Slew rate, falling (V/us) | 31.55 | 32.97 | 29.61 | 29.94 |
+| Residual offset at the column (mV) | -0.0149 | 0.023 | -0.0188 | -0.0955 |
+| Auto-zero level (V) | 0.3976 | 0.4792 | 0.412 | 0.3056 |
 | cin over cf | 3.99970 | 3.99970 | 3.99970 | 3.99970 |
 | Hold switch time constant (ns) | 0.1416 | 0.3767 | 0.2667 | 0.0946 |
 
-The loop gain at 1 kHz reads 1.6 to 2.9 dB under the feedback factor times ota_dc's gain in the
+The loop gain at 1 kHz reads 1.7 to 3.1 dB under the feedback factor times ota_dc's gain in the
 model bench of the extracted run. The deck breaks the loop between the OTA's output and the cds
 output, so the 6.9 aF of drawn wiring between the OTA's input and output and M1's gate-drain
 capacitance through x stay closed as a local loop of about 0.3, which divides the measured loop
@@ -285,7 +310,7 @@ The sequencer goes through the stock OpenROAD flow on ihp-sg13g2 at 50 MHz (flow
 
 | Cell | Area of the LVS-clean layout (um2) | Run |
 |---|---|---|
-| ota | 3544.0 | `signoff run signoff/ota.toml`, verdict PASS |
+| ota | 2875.0 | `signoff run signoff/ota.toml`, verdict PASS |
 | cds_caps | 6464.2 | `signoff run signoff/cds_caps.toml`, verdict PASS |
 
 ## Figures

@@ -120,7 +120,7 @@ The sizing bench follows the new cells (vbns at 1.5 um, vrefy 1.2 um long), but 
 
 **Booster and auto-zero loops in auto-zero.** In auto-zero the OTA is in unity feedback and its main loop crosses at 105 to 161 MHz, beside the NMOS-cascode booster's own crossing (93 to 197 MHz on the schematic view), so the booster loop works into the main loop's closed-loop output. The stab bench broke the booster loops in the amplify phase alone. Run in auto-zero at x4, the NMOS-cascode booster loop read 46.9, 49.8 and 54.9 degrees at ss_cold, tt and ss_hot on the schematic view (43.3 to 50.3 with the pixel on the column), and 49.9 at ss_cold on the extracted view broken at x (47.2 with the pixel). The PMOS-cascode booster loop read 54.2 degrees there, broken at y with the pixel. The auto-zero loop itself read 41.7 to 50.5 degrees with the pixel's follower on the column (stab bench before the repair, both views at the four corners). The follower holds cin's column plate less firmly than the 2 kOhm source, so the summing node loads the OTA less and the loop crosses higher, onto the pole of the az switch with the OTA's output node.
 
-Three changes were tried first, each on the schematic view at x4 and the four corners (stab, settle and ota_dc benches). M1 at 6 um, the sizing rerun's choice, gained 2.3 to 2.7 degrees in the booster loops but slowed the main loop by 14%, and the x8 error at 60 ns rose from 1123 to 2392 uV at ss_hot. 20 fF on gn slowed the booster and left 53.5 degrees with the pixel at ss_cold. A 26 by 0.5 um input pair in the NMOS-cascode booster raised p_x but left 53.8 degrees there, and the OTA's gain at ss_hot fell by 0.58 dB, with the lowest of 30 mismatch samples at 80.14 dB.
+Three changes were tried first, each on the schematic view at x4 and the four corners (stab, settle and ota_dc benches, with the stab bench still dropping the wire estimate at its break, which reads about 0.6 degrees low). M1 at 6 um, the sizing rerun's choice, gained 2.3 to 2.7 degrees in the booster loops but slowed the main loop by 14%, and the x8 error at 60 ns rose from 1123 to 2392 uV at ss_hot. 20 fF on gn slowed the booster and left 53.5 degrees with the pixel at ss_cold. A 26 by 0.5 um input pair in the NMOS-cascode booster raised p_x but left 53.8 degrees there, and the OTA's gain at ss_hot fell by 0.58 dB, with the lowest of 30 mismatch samples at 80.14 dB.
 
 The input pair is now 28 by 0.4 um. Its w/l stays near the old 72, so gm and the booster's gain stay (33.8 against 34.0 dB at tt), while its gate area falls from 18 to 11.2 um2. p_x rises from 0.72 to 0.88 GHz at tt, the booster sits at 0.30 to 0.31 of it at tt, ff_hot and ss_cold, and the OTA's gain at ss_hot falls by 0.12 dB (the sizing procedure's node-pole and booster-loop decks and ota_dc, run on the cells before and after). The az switch is 0.6 um wide with its dummy at 0.33 um. That halves its resistance and moves its pole with the output node clear of the auto-zero crossing, which gains 8 to 9 degrees in the auto-zero loop and 0.8 to 1.5 in the PMOS-cascode booster loop. In the `make check` runs of this revision the booster loops in auto-zero read at least 56.5 degrees over both views, both break points, both column drives and the four corners, and the auto-zero loop with the pixel at least 56.4 degrees.
 
@@ -128,7 +128,7 @@ The input pair is now 28 by 0.4 um. Its w/l stays near the old 72, so gm and the
 
 **Auto-zero margin and GBW in the sizing record.** The sizing record's auto-zero loop now runs through the cds cell's hv az gate with its capacitors and the column, as the stab bench has it, and reads 53.8 to 60.2 degrees at the four corners against the stab bench's 52.4 to 59.8 on the extracted cells. The 75 degrees of the reference procedure is not reached within M1's gate current: the first cut's narrowest M1 with gm/Id of 17.5 read 45.5 degrees through a 20 kOhm switch, the step 2 grid of ten M1 sizes through the real switch reads 48.5 to 64.0 degrees, and every size above 54 degrees either draws 5.2 pA at ff_hot (0.4 um long, where a 24 um M1 already failed settle_tail, above) or holds the gain at ss_hot under 81 dB (6 and 8 um at 0.25 um). GBW is 197.1 MHz at tt within the 22 vbpl fingers of M4; the step 3 grid over 18 to 24 fingers reaches 200 MHz only beyond the main branch's budget, and the first cut read 192 MHz.
 
-**Slow part at x8 and ss_hot after the gain repair.** The two-exponential fit of the settle bench's post script reads 67.1 uV at x8 and ss_hot after the gain repair, with a 15.4 ns exponential beside a 10.9 ns main pole, where it read 0.13 uV before and decided the slow part absent. The held output lies closer to its final value at every time from 40 ns on than before, so the figure moved because the two time constants now lie 1.42 apart, just over the 1.3 at which the fit takes them as one. slow_part_x8 was unmet at ss_hot, and the x4 and x1 rows were met at every corner (settle bench on the extracted cells, before and after). The exponential is the bias kick and not an artefact of the fit. In copies of the x8 deck at ss_hot each shared net was held on 1 uF in turn: vbpl alone removes it (0.22 uV, where the second exponential only follows the drift's bend), and all eight nets held together give the same, while vbp, vbn, vbnc, vrefy and vbns held alone leave 52 to 96 uV. The kick partly cancels the main settling, so holding vbpl raises err100 from 65.7 to 78.3 uV. A vbpl diode of 7.5 uA in place of 5 uA (six 4 um fingers at the same mirror ratio, 3 uW more) removes the x8 slow part, but at x4 and ss_hot err60 rises from 84.3 to 107.8 uV and a slow part of 70.2 uV with 8.9 ns appears. The cells stayed as they were. A vbpl that recovers faster than the main pole in every mode needs the 11 to 16 uA of design review R23, beyond the power row. After the auto-zero repair the fit takes the two time constants at x8 as one at every corner (11.5 and 11.5 ns at ss_hot, with a 6.6 uV rms residual against 0.57 before), so slow_part_x8 reads 0 and is met. The held output at ss_hot is where it was (err100 65.6 against 65.7 uV), so the kick on vbpl is merged into the fit of the main pole, not removed. At x4 the same repair lets the fit resolve a 10 to 15 ns part of 7.9 to 13.8 uV at 60 ns, where it read 0 to 1.9 uV, while err60 falls from 84.3 to 77.1 uV at ss_hot (settle bench on the extracted cells before the repair, and the extracted sign-off run of this revision). The az switch alone already merges the x8 part (3.7 uV rms residual at ss_hot) and leaves the x4 part as it was, so the x4 change comes with the NMOS-cascode booster's input pair.
+**Slow part at x8 and ss_hot after the gain repair.** The two-exponential fit of the settle bench's post script reads 67.1 uV at x8 and ss_hot after the gain repair, with a 15.4 ns exponential beside a 10.9 ns main pole, where it read 0.13 uV before and decided the slow part absent. The held output lies closer to its final value at every time from 40 ns on than before, so the figure moved because the two time constants now lie 1.42 apart, just over the 1.3 at which the fit takes them as one. slow_part_x8 was unmet at ss_hot, and the x4 and x1 rows were met at every corner (settle bench on the extracted cells, before and after). The exponential is the bias kick and not an artefact of the fit. In copies of the x8 deck at ss_hot each shared net was held on 1 uF in turn: vbpl alone removes it (0.22 uV, where the second exponential only follows the drift's bend), and all eight nets held together give the same, while vbp, vbn, vbnc, vrefy and vbns held alone leave 52 to 96 uV. The kick partly cancels the main settling, so holding vbpl raises err100 from 65.7 to 78.3 uV. A vbpl diode of 7.5 uA in place of 5 uA (six 4 um fingers at the same mirror ratio, 3 uW more) removes the x8 slow part, but at x4 and ss_hot err60 rises from 84.3 to 107.8 uV and a slow part of 70.2 uV with 8.9 ns appears. The cells stayed as they were. A vbpl that recovers faster than the main pole in every mode needs the 11 to 16 uA of design review R23, beyond the power row. After the auto-zero repair the fit takes the two time constants at x8 as one at every corner (11.5 and 11.5 ns at ss_hot, with a 6.6 uV rms residual against 0.57 before), so slow_part_x8 reads 0 and is met. The held output at ss_hot is where it was (err100 65.6 against 65.7 uV), so the kick on vbpl is merged into the fit of the main pole, not removed. At x4 the same repair lets the fit resolve a 10 to 15 ns part of 7.9 to 13.8 uV at 60 ns, where it read 0 to 1.9 uV, while err60 falls from 84.3 to 77.1 uV at ss_hot (settle bench on the extracted cells before the repair, and the extracted sign-off run of this revision). At the fast hot low-supply crossing it reads 19.4 uV against the row's 20 uV (crossing record). The az switch alone already merges the x8 part (3.7 uV rms residual at ss_hot) and leaves the x4 part as it was, so the x4 change comes with the NMOS-cascode booster's input pair.
 
 | Held output less its final value, x8 at ss_hot | 60 ns | 80 ns | 100 ns | 120 ns | 150 ns |
 |---|---|---|---|---|---|
