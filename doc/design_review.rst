@@ -29,8 +29,8 @@ First review
      - Each switch device takes the shortest length that conducts over its node's range. The fb and
        hold gates use the 0.3 um NMOS and 0.13 um PMOS row of the length sweep (9 and 6 um wide for
        2 and 3 kOhm at ss_cold), and the hold gate carries a half-size dummy. The az gate took the
-       fallback of the plan, an hv NMOS of 0.3 by 0.6 um driven from vpix (8 kOhm at ss_cold) with a
-       dummy of 0.55 of its size, because the lv dummy's gate tunnelling drooped the summing node
+       fallback of the plan, an hv NMOS driven from vpix (0.3 by 0.6 um and 8 kOhm at ss_cold, 0.6 um
+       wide since repair 6 of the signed-off revision) with a dummy of 0.55 of its size, because the lv dummy's gate tunnelling drooped the summing node
        at the hot corners.
      - The length sweep in the switch sizing record (``make sizing-switches``), offset, settle_60ns
        and pm_autozero at ss_cold. All three are met.
