@@ -32,15 +32,13 @@ set root $params::root
 
 if {[catch {
     set ota [ota_text [slurp $netlist] [lindex $argv 0]]
-
-    # transistors: the settle deck, with its held output and column written out, in the background
-    # while the block runs give the model its parameters
-    set wave [file join $folder settle_held.txt]
-    set settle_run [params::start $folder model_settle \
-        [params::deck [file join $root benches settle.sp] $header $netlist "wrdata $wave v(held) v(col)"]]
     set p [params::extract $folder $header $netlist $ota]
     set p [params::bench $p $env(SIGNOFF_VDD)]
-    set log [params::finish $folder model_settle $settle_run]
+
+    # transistors: the settle deck, with its held output and column written out
+    set wave [file join $folder settle_held.txt]
+    set log [params::run $folder model_settle \
+        [params::deck [file join $root benches settle.sp] $header $netlist "wrdata $wave v(held) v(col)"]]
     set transistor_figures [params::figures $log]
     set rows [lmap row [params::transient $wave 2] {lrange $row 0 1}]
     lassign [params::settle_error $rows $step_time $end_time] transistor_at60 transistor_err60 transistor_final

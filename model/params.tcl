@@ -50,40 +50,6 @@ proc params::run {folder name text} {
     return $text
 }
 
-# The same run in the background, for decks that do not wait on each other. finish takes its log,
-# once the shell that ran it has written ngspice's exit status.
-proc params::start {folder name text} {
-    set folder [file normalize $folder]
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
-    set status [file join $folder $name.status]
-    file delete $status
-    set script {cd "$1" && ngspice -b "$2.sp" > "$2.log" 2>&1; echo $? > "$2.status"}
-    return [exec sh -c $script sh $folder $name &]
-}
-
-proc params::finish {folder name pid} {
-    set folder [file normalize $folder]
-    set status [file join $folder $name.status]
-    while {![file exists $status]} {
-        if {[catch {exec kill -0 $pid}] && ![file exists $status]} {
-            error "ngspice failed on $name: its shell ended without a status"
-        }
-        after 200
-    }
-    set code [string trim [slurp $status]]
-    set text [slurp [file join $folder $name.log]]
-    if {$code ne "0"} {
-        error "ngspice failed on $name: exit status '$code'"
-    }
-    if {[regexp -line {^.*FAILED.*$} $text line]} {
-        error "$name: $line"
-    }
-    return $text
-}
-
 # a finite number; Tcl reads nan and inf as doubles
 proc params::finite {value} {
     expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}
@@ -482,12 +448,6 @@ proc params::extract {folder header netlist ota} {
     variable root
     set result {}
 
-    # slew and offset decks in the background beside the others
-    set text [string map [list slew.txt [file join $folder slew.txt]] [slew_deck $header $netlist]]
-    set slew_run [start $folder model_slew $text]
-    set extra "meas tran out_az avg v(out) from=70e-9 to=95e-9\necho \"az_level_v = \$&out_az\""
-    set offset_run [start $folder model_offset [deck [file join $root benches offset.sp] $header $netlist $extra]]
-
     set log [run $folder model_ota_dc [ota_dc_deck $header $netlist]]
     set levels [gain_levels $log]
     foreach {name level} {gain_low_db 0.4 gain_mid_db 0.6 gain_high_db 0.8} {
@@ -532,12 +492,14 @@ proc params::extract {folder header netlist ota} {
         }
     }
 
-    finish $folder model_slew $slew_run
+    set text [string map [list slew.txt [file join $folder slew.txt]] [slew_deck $header $netlist]]
+    run $folder model_slew $text
     lassign [slew [file join $folder slew.txt] 500e-9 650e-9] up down
     dict set result slew_up_v_us [expr {$up / 1e6}]
     dict set result slew_down_v_us [expr {$down / 1e6}]
 
-    set log [finish $folder model_offset $offset_run]
+    set extra "meas tran out_az avg v(out) from=70e-9 to=95e-9\necho \"az_level_v = \$&out_az\""
+    set log [run $folder model_offset [deck [file join $root benches offset.sp] $header $netlist $extra]]
     set figures [figures $log]
     dict set result offset_mv [figure $figures offset_mv]
     dict set result az_level_v [figure $figures az_level_v]

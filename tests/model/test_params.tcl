@@ -184,17 +184,5 @@ close $handle
 expect_error "ota_dc deck without its nine levels" {params::ota_dc_deck /dev/null $cases_netlist}
 set params::root $saved_root
 
-# decks in the background
-set background [file join $build background]
-file delete -force $background
-file mkdir $background
-set pid [params::start $background plain "plain\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"level = 1\"\n.endc\n.end"]
-expect "background deck's log" [string match "*level = 1*" [params::finish $background plain $pid]] "finish returns the log"
-set pid [params::start $background flagged "flagged\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"flagged: FAILED, on purpose\"\n.endc\n.end"]
-expect_error "background deck that reports a failure" {params::finish $background flagged $pid}
-set pid [exec sh -c {exit 0} &]
-after 500
-expect_error "background shell gone without a status" {params::finish $background nothing $pid}
-
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
