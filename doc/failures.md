@@ -213,3 +213,5 @@ At x4 the slow part at ff_hot is above the 20 uV of slow_part. At x8 no slow exp
 **Icarus and $isunknown.** Icarus 13 reported x for $isunknown applied to a function result that was 000000. The value is assigned to a variable before it is tested.
 
 **Wire estimate lost at a loop break.** The stab bench broke a booster loop by making the cascode gate a port of a copy of the OTA, so the schematic view's 2 fF estimate on gn, which cells/wires.sp hangs on xota.gn, went to a node of its own, and pm_boost_ncascode read 56.81 degrees at ss_cold where 57.96 holds with the estimate in place (stab bench before and after, schematic view). Each break is now a 0 V source and a 0 A source inside the copy, so every net keeps its name and its estimate.
+
+**Model bench's decks in the background.** Running the model bench's slew, offset and transistor settle decks in the background beside its other block runs cut a model run at tt from 105 to 45 s and the extracted run's fault stage from 420 to 225 s. The clean-clone run then took 28.3 minutes and 188 CPU-minutes against 25.8 minutes and 165.6 CPU-minutes for the revision before it, because the extra processes crowded the extracted run's spec stage (1106 against 905 s) and starved the schematic view, which runs beside it at a lower priority. The decks run one after another again.
