@@ -114,7 +114,7 @@ The sizing bench follows the new cells (vbns at 1.5 um, vrefy 1.2 um long), but 
 
 **Nominal gains in the sequencer bench.** In the extracted sign-off run the self-checking bench missed four rows: the x8 full and half rows by 516 and 253 uV, the x2 full row by -470 uV and the x1 full row by -867 uV, against 200 uV. The model was right and the bench was not. The bench expected each row at the mode's nominal gain, while the drawn array's cin over cf reads 0.99784, 1.99766, 3.99970 and 8.01041, and 0.22% of a 0.4 V row is 860 uV. The bench now expects each row at its own mode's cin over cf, and the closed-loop gain rows hold the ratio. The seq bench at tt on the extracted view then reads every row within 7 uV.
 
-**Auto-zero level read after the release.** The model bench reads the OTA's auto-zero level from the offset deck. When the deck's release moved from 200 to 150 ns, the window of that read (150 to 190 ns) stayed, so it read the output after the release, 0.412 to 0.446 V over the corners in the extracted sign-off run. The offset deck now releases at 100 ns and opens the hold at 300 ns, with a 0.5 ns largest step, and the level is read from 70 to 95 ns, after the gain bits have moved at 50 ns. The shorter deck reads 0.0715 and -0.0043 mV against 0.0711 and -0.0062 mV on two mismatch samples (tt at x4, ff_hot at x8, copies of the sign-off run's decks) in 6.2 to 6.8 CPU-seconds against 10.9 to 11.5.
+**Auto-zero level read after the release.** The model bench reads the OTA's auto-zero level from the offset deck. When the deck's release moved from 200 to 150 ns, the window of that read (150 to 190 ns) stayed, so it read the output after the release, 0.412 to 0.446 V over the corners in the extracted sign-off run. The offset deck now releases at 100 ns and opens the hold at 220 ns (at 300 ns until the auto-zero repair, which moved the offset by 0.4 to 2.6 uV), with a 0.5 ns largest step, and the level is read from 70 to 95 ns, after the gain bits have moved at 50 ns. The shorter deck reads 0.0715 and -0.0043 mV against 0.0711 and -0.0062 mV on two mismatch samples (tt at x4, ff_hot at x8, copies of the sign-off run's decks) in 6.2 to 6.8 CPU-seconds against 10.9 to 11.5.
 
 **Settle deck's largest step.** The extracted sign-off run of the gain modes used 140 CPU-minutes, against 180 for the whole of CI. At 0.5 ns in place of 0.2 ns the settle deck reads err60 42.44 against 43.51 uV, tail 10.80 against 10.79 uV and the gain 3.99642 against 3.99641 at tt and x4, and 1273.9 against 1266.3 uV, 41.90 against 42.04 uV err100 at x8 (copies of the sign-off run's decks), in 13 CPU-seconds against 23. A micro-volt at 60 ns is under a hundredth of the row's limit, so the deck runs at 0.5 ns.
 
