@@ -247,11 +247,12 @@ amplify-phase deck alone in the other modes, and the offset, settle and model de
 shortest windows and the largest time steps that their figures allow (Design failures, 'Auto-zero
 level read after the release' and 'Settle deck's largest step').
 
-On two clean clones of this revision with 8 cores and an empty HOME, `time bash .ci/run` took
-23.2 and 25.8 minutes with its installs and 152.3 and 165.6 CPU-minutes (user and system time). The
-wall time lies at the budget, and the CPU time is 32 to 46 CPU-minutes over it, which stands in
-signoff/pending (ci-budget). The extracted run's spec stage (880 and 905 s) and fault stage (420 and
-548 s) set the wall time. The table gives
+On three clean clones of this revision with 8 cores and an empty HOME, `time bash .ci/run` took
+23.2, 25.8 and 27.5 minutes with its installs and 152.3, 165.6 and 180.9 CPU-minutes (user and
+system time), the same work on a machine whose speed varied from run to run. The wall time lies
+around the budget and the CPU time 32 to 61 CPU-minutes over it, which stands in signoff/pending
+(ci-budget). The extracted run's spec stage (880, 905 and 1040 s) and fault stage (420, 548 and
+501 s) set the wall time. The table gives
 the CPU-seconds by bench of the first run's sign-off runs, from `make runtime`, which counts each run
 from its first file to its last, so a run that waited for a core counts its wait too. The side at
 the lower priority waits more, so the table adds up to 10790 s against the 9138 CPU-seconds of
